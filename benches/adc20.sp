@@ -1,0 +1,7 @@
+ITARO-FLIP converter at 20 MS/s, -1 dBFS at bin 19 of 64
+.param tclk=20n
+.param period={1/20meg}
+.param fin={19/64/period}
+.param tstop={tclk+82*period}
+.include converter.inc
+.end

@@ -1,0 +1,39 @@
+.subckt ota1 inp inn outp outn cmc vbpref ib vdd vss
+
+* BIAS
+Xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from bias_gen
+Xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=12 m=12 $ 120 uA, VSD 0.27 V at ss_cold with vcmi at 0.25 V
+
+* INPUT PAIR
+Xinp d1 inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=12 m=12 $ internal slew 300 V/us into the Miller caps
+Xinn d2 inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=12 m=12
+* The output short leaves d1 - d2 near 0.25 V at the sampling edge, and Cgd would carry that into the
+* sampled charge (3 mV of residue memory). These dummies are off and cancel most of Cgd across the pair.
+Xneu1 d2 inp d2 tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+Xneu2 d1 inn d1 tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+
+* FIRST STAGE LOAD
+Xload1 d1 vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3 $ driver unit at the driver density
+Xload2 d2 vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=3 m=3
+
+* FIRST STAGE COMMON MODE
+* One driver unit on each first-stage output draws the scaled sum of the driver currents, which the loop holds
+* constant however far d1 and d2 split. The same current in a load unit diode is vbpref.
+Xsense1 vbpref d1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsense2 vbpref d2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xsensed vbpref vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 mult=4 m=4 $ W trimmed from 5 to centre the output CM
+Xmirror vg vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 mult=4 m=4
+Xgate vg vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 $ 40 uA, two thirds of one load
+
+* SECOND STAGE
+Xdrv1 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18 $ 360 uA for PM and the rising slew
+Xdrv2 outn d2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
+Xsrc1 outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36 $ saturated at 1.35 V out and 1.71 V supply
+Xsrc2 outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=36 m=36
+
+* COMPENSATION
+Xzero1 d1 vdd z1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Rz 1.1 to 3.4 kohm over corners
+Xzero2 d2 vdd z2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
+Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+.ends

@@ -1,0 +1,36 @@
+.subckt ota2 inp inn outp outn cmc vbpref ib vdd vss
+
+* BIAS
+Xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA from bias_gen
+Xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=12 m=12 $ 60 uA
+
+* INPUT PAIR
+Xinp d1 inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6 $ half of ota1 at the same density
+Xinn d2 inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=6 m=6
+* Cgd cancellation against the residue memory left by the output short, scaled from ota1.
+Xneu1 d2 inp d2 tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
+Xneu2 d1 inn d1 tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
+
+* FIRST STAGE LOAD
+Xload1 d1 vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=3 m=3 $ 10 uA a unit, the driver density
+Xload2 d2 vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=3 m=3
+
+* FIRST STAGE COMMON MODE
+Xsense1 vbpref d1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xsense2 vbpref d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xsensed vbpref vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 mult=2 m=2 $ same trim as ota1
+Xmirror vg vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 mult=2 m=2
+Xgate vg vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+
+* SECOND STAGE
+Xdrv1 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=18 m=18 $ 180 uA
+Xdrv2 outn d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=18 m=18
+Xsrc1 outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
+Xsrc2 outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18
+
+* COMPENSATION
+Xzero1 d1 vdd z1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wider than the 1/gm2 scaling, for PM at ss_cold
+Xzero2 d2 vdd z2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 $ 0.23 pF
+Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+.ends

@@ -1,0 +1,36 @@
+.subckt ota3 inp inn outp outn cmc vbpref ib vdd vss
+
+* BIAS
+Xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA from bias_gen
+Xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 $ 40 uA
+
+* INPUT PAIR
+Xinp d1 inp tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+Xinn d2 inn tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
+* Cgd cancellation against the residue memory left by the output short.
+Xneu1 d2 inp d2 tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xneu2 d1 inn d1 tail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* FIRST STAGE LOAD
+Xload1 d1 vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+Xload2 d2 vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+
+* FIRST STAGE COMMON MODE
+Xsense1 vbpref d1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xsense2 vbpref d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xsensed vbpref vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 mult=2 m=2
+Xmirror vg vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 mult=2 m=2
+Xgate vg vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+
+* SECOND STAGE
+Xdrv1 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=10 m=10 $ 100 uA
+Xdrv2 outn d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=10 m=10
+Xsrc1 outp cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10
+Xsrc2 outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10
+
+* COMPENSATION
+Xzero1 d1 vdd z1 vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xzero2 d2 vdd z2 vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, PM 60 deg at 0.13 pF in stage 3 with its real switches
+Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+.ends

@@ -1,0 +1,26 @@
+.subckt stage3 vinp vinn voutp voutn refp refn vcm vcmi ps psb pse ph phb lat ib qh ql vdd vss
+* MDAC
+* xp takes the caps that sample vinp and feeds the OTA's inverting input, so Cf_p flips onto voutp.
+xcaps xp xn bap bbp bfp ban bbn bfn caps3
+xsw vinp vinn bap bbp bfp ban bbn bfn xp xn voutp voutn refp refn vcmi ps psb pse ph phb
++ ahi ahib alo alob bhi bhib blo blob vdd vss switches3
+xota xn xp voutp voutn cmc vbpref ib vdd vss ota3
+xcmfb voutp voutn cmc vbpref vcm ps psb ph phb vdd vss cmfb3
+
+* SUB-ADC AND DECODE
+xcmph vinp vinn refp refn vcm vcm vcm ps psb ph phb lat qh qhb vdd vss comparator
+xcmpl vinp vinn refn refp vcm vcm vcm ps psb ph phb lat ql qlb vdd vss comparator
+xdac qh qhb ql qlb ph ahi ahib alo alob bhi bhib blo blob vdd vss dac_logic
+
+* WIRE ESTIMATES
+cwxp xp vss 2f
+cwxn xn vss 2f
+cwinp vinp vss 15f
+cwinn vinn vss 15f
+cwoutp voutp vss 15f
+cwoutn voutn vss 15f
+cwbfp bfp vss 3f
+cwbfn bfn vss 3f
+cwqh qh vss 10f
+cwql ql vss 10f
+.ends stage3

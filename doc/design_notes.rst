@@ -1,0 +1,110 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from the
+schematic, in the scratch or project bench named.
+
+Clock generator and switches
+----------------------------
+
+- **Early lead too long.** The first clock generator gave p1e a 0.9 ns lead over p1, because the lightly loaded
+  p1e driver was 0.35 ns faster than the heavily loaded p1 driver. The lead is now set by its own delay chain plus
+  the driver difference, with the chain's length tuned so the lead stays within 0.3 to 0.6 ns at every corner.
+- **Lead floor lost after a load change.** When the comparator moved its track-switch drive inside the cell, the
+  p1 and p1b loads fell by a quarter and the lead at ff_cold dropped to 0.300 ns. The lead chain was re-centred
+  (L from 0.29 to 0.31 um) and the drivers were scaled to the new loads.
+- **Complement skew at ss_cold.** The p1b driver ran late at ss_cold, where the PMOS devices are weakest. Its last
+  stage now has a P/N ratio of 2.6.
+- **Early phase rose too soon.** p1e rose 0.1 ns before p1. Halving the pull-down of the early NAND brought the two
+  rising edges within 25 ps.
+- **refn DAC switch at ss_hot.** A 4 um nfet_01v8 read 510 ohm at ss_hot, because a fully-on switch is worst hot,
+  not cold. It is now 6 um (331 ohm).
+- **ngspice control language.** ``pi`` and ``max()`` do not exist in a control block, a ``save`` list hides AC
+  vectors, and ``let`` vectors are lost after each ``ac`` run. The switch bench uses numeric constants, ``vecmax``,
+  and keeps its loop state in ``set`` variables.
+- **Switch load on the OTAs.** The switches sized from the ss_cold Ron sweep put 1.3 to 1.45 pF on each ota1 output
+  (own flip and reset switches plus stage 2's input switches, measured by AC at 0.9 V), against the 0.2 to 0.3 pF
+  first assumed. Most of it is the gate-to-channel capacitance of the switches that are on. The OTA loads were
+  re-estimated with these figures.
+- **Tracking dead band at ss_cold.** Near 1.0 V at ss_cold neither device of a transmission gate is well on
+  (155 kohm um at 1.02 V against 1.07 kohm um at 0.5 V), and the tracking delay there is about three times Ron C.
+  Widening the switch barely helps, because each micrometre adds about 2.3 fF of its own junction and overlap
+  capacitance to the bottom plate: 1.5 times the width cut the spread only from 557 to 489 ps. The delay spread
+  therefore stays above its 50 ps bound at ss_cold.
+
+Amplifiers, common-mode feedback and bias
+-----------------------------------------
+
+- **Mirror mismatch from nf.** Mirrors drawn with ``nf`` against single-finger references were off by up to 26 %,
+  because the kit's threshold shift depends on the total width. Every mirror is now built from identical unit
+  instances multiplied with ``mult`` and ``m``, so the ratios are exact.
+- **Triode-resistor midpoint for the first-stage common mode.** A midpoint of about 1 Mohm between the first-stage
+  outputs was slow (30 to 90 ns) and nonlinear under large swings, so the sample and hold phases needed different
+  cmc levels and the switched-capacitor divider turned that into 50 to 150 mV of output common-mode error. The
+  first stage now senses its outputs with one second-stage unit on each side, feeding the PMOS diode that also
+  gives vbpref, so the sum of the second-stage currents is held constant.
+- **Fixture cap ratio.** Cs and Cf of different MIM sizes gave +-3 mV of false residue error across cap corners in
+  the OTA fixture. Cf is built from two Cs units, as in caps1 to caps3.
+- **Residue memory from the output short.** The output short leaves about 0.25 V between the first-stage outputs
+  at the sampling edge, and the input pair's gate-drain capacitance carries it into the sampled charge, about
+  3 mV of error that depends on the previous residue. Off PMOS devices cross-connected across the pair cancel
+  most of it.
+- **Miller zero resistor over corners.** An nfet_01v8 with its gate on vdd varied 3 to 4 times over corners and
+  was nearly off at ss_cold. It is now an nfet_01v8_lvt, and with wider ota2 and ota3 the ss_cold phase margin
+  went from 52 to 78 degrees.
+- **ngspice switches in AC.** ngspice ``sw`` switches are open in an AC analysis, so the OTA fixture uses MOS
+  switches.
+- **Common-mode offset in hold.** The first converter run at tt read 9.7 mV of common-mode error, all of it at the
+  end of the hold phase of the ota3 stages (+8 to +9.5 mV, against +2 to +4 mV at the end of the sample phase).
+  When ps falls, the refresh switch that joins Cr to cmc releases half its channel charge onto cmc, and on that
+  node the charge moves the output common mode by Q/Cc, largest where Cc is smallest (50 fF in cmfb3). A dummy
+  switch of the combined half-width on psb, with source and drain on cmc, takes the charge back: the hold-phase
+  error of a stage 3 fell to 2.4 to 3.5 mV at tt and stays within 4.7 mV at the other corners (scratch bench of
+  two stage3 cells, schematic).
+
+Comparator
+----------
+
+- **Track-switch charge when pt falls.** The charge of the 37 um track switch lands on the floating bottom plate
+  and depends on the input level. It moved the threshold by -12 mV with 1 ns clock edges, and by -52 mV with
+  0.15 ns edges when pt fell before the latch clock. The cell now keeps the track switches closed until the
+  StrongARM has decided.
+- **Hysteresis from a NAND latch.** With a NAND latch on the StrongARM outputs, the load on those outputs depended
+  on the stored decision and biased each decision towards the previous one by about 2 mV. Inverters now buffer
+  the StrongARM outputs, and the output latch is driven from them.
+- **Kickback at ss_cold.** In the ss_cold dead band the track switch passes little current, so the two top plates
+  were kicked unequally: +24 mV of threshold error, and top plates pulled down to 0.69 V, which stalled the input
+  pair. Small gate capacitors from the latch clock to each top plate bring it to about +1 mV.
+- **Bogus first decision.** The start of the offset bench had the reset and track switches closed together, and 13
+  of 30 samples read exactly 0 mV. The search skips the first cycle.
+- **Slow decision at ss_cold.** A NOR latch with series PMOS, a heavy load on the buffered outputs and a slow input
+  pair gave 1.33 ns at 1 mV overdrive. Dual drivers with a keeper, small gates, an input pair of 6/0.5 and a tail
+  of 8 um give 751 ps.
+- **Bench time step.** The 20 ps output step also capped the time step, so the offset bench took 105 s a sample.
+  A 0.1 ns cap gives 20 s, and thresholds agree within about 0.2 mV across time-step and tolerance settings.
+
+Benches
+-------
+
+- **Loop bench built from two whole pipeline copies.** Twelve stages and fifteen comparators of bistable latches
+  and floating nodes in one Newton system failed to reach an operating point at tt. The loops bench now holds four
+  small circuits, each with its own bias_gen, its latches pinned and its floating nodes given DC-only paths.
+- **Nodesets on latches.** ``.nodeset`` on the latch nodes did not hold: gmin stepping landed the holding
+  StrongARMs on their metastable point. 1 GH inductors to the rails, open in every AC sweep, pin them instead.
+- **Plain Newton at ff_cold.** A dac_logic alone fails plain Newton at -40 C, because of nodes between two off
+  transistors, and the failed attempt left a state from which dynamic gmin stepping failed too. The loops bench
+  sets ``option noopiter``.
+- **ngspice control language in loops.** ``alter @ixp$k[acmag]`` inside ``foreach`` does not substitute ``$k``, and
+  neither does a comparison against ``pm_stage{$k}_deg``; an early version printed 68.9 degrees for pm_min_deg
+  while stage 3 read 67.4. The bench spells each alter and comparison out.
+- **A wrong-sign CMFB voided the run.** With a planted R1 fault the loops never crossed 0 dB, the measures failed
+  and ngspice voided the run instead of failing the row. A guard checks for the crossing first and prints -999.
+- **XSPICE and the time step.** With the correction logic in d_cosim, ngspice cuts trtol from 7 to 1 for the
+  whole circuit, which tightens the time-step control sevenfold. ``set xtrtol=7`` keeps the analog default. Even
+  so the converter bench took 38.8 minutes at tt on ngspice's default solver, with 26 % of the time spent factoring
+  the 8,000-equation matrix. ``.option klu`` ran a 12-cycle slice in 189 s against 319 s.
+- **Half-set latches in the loop operating point.** After the comparator's output latch became a driven pair
+  with a weak keeper, ``ota1_loop`` read 53 degrees at ss_cold where it had read 71. With its latch clock low the
+  comparator only holds its state, and the operating point found the keeper half way between the rails, which left
+  stage 1's DAC switches half on to both references. The bench now pins stage 1's decisions to D = 0 through
+  1 GH, as the loops bench already did, and reads 70.7 degrees at ss_cold again.

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked
+concrete cases by hand from the kit's model parameters and reported the faults below, each with its failing case.
+The plan was corrected for every one of them. The last column names the bench or run of this project that covers
+the finding now; where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - SC CMFB on the first-stage NMOS load gates gave a positive DC common-mode loop gain (about +0.7 A1 A2), so
+       every output latched near a rail from a zero start.
+     - serious
+     - The CMFB drives the second-stage PMOS current-source gates (one inversion). The first stage holds its own
+       common mode. Refresh caps sit between vcm and a replica bias, Cr >= 0.55 Cc.
+     - ``loops`` prints the sign of each DC CM loop gain before ``cm_pm_min_deg`` (row pm_common_mode); ``adc``
+       prints ``cm_error_mv`` from a zero start (row cm_startup). Both run in CI at every corner.
+   * - R2
+     - The flash sampled on phi2 while stage 6 was shorted, so its code carried nothing and an ideal pipeline read
+       43.0 to 44.4 dB on the 64-point record.
+     - serious
+     - Each block samples in its predecessor's hold phase. The flash tracks on p1 and latches on l1; the
+       correction aligns its bits with stage 6.
+     - ``adc`` at tt (row sndr_typical) in CI. The correction bench that drives the flash through all four codes is
+       not built yet (pending).
+   * - R3
+     - At ss_cold a transmission gate has a dead band near 1.0 V (Ron W about 200 kohm um); a 20 um input switch
+       gave 34 dB from tracking alone.
+     - serious
+     - Switch sizes come from a Ron sweep over 0.45 to 1.35 V at ss_cold; input and flip switches have Ron <=
+       1 kohm at the weak point. Comparator input networks are scaled copies of the MDAC network. D = 0 uses split
+       Cs halves.
+     - ``switches`` (rows switch_ron and tracking_spread) at every corner, and ``adc`` at ss_cold (row sndr), in CI.
+   * - R4
+     - With vcmi at 0.45 V the PMOS input pair left its tail 0.03 to 0.14 V of VSD at ss_cold.
+     - moderate
+     - vcmi is about 0.25 V; the OTA budget asks for tail VSD >= 0.2 V at ss_cold.
+     - ``ota1_loop`` prints ``tail_vsd_v`` at every corner in CI.
+   * - R5
+     - The model bench was costed at 3 minutes a sample where it needs about 20, putting a signoff pass at 49
+       minutes or more on 8 cores.
+     - serious
+     - One characterisation deck per sample for all stages and comparators, thresholds by successive
+       approximation; planted faults aim at short benches.
+     - ``.ci/run`` prints ``ci_wall_time_s`` at every landing. The model and its characterisation deck are not built
+       yet (pending).
+   * - R6
+     - An ideal quantizer reads 47.7 to 51.0 dB on bin 19 of 64, not 48.9 dB; a 0.3 LSB offset difference between
+       model and transistors moves the 64-point SNDR by more than 1.5 dB.
+     - moderate
+     - The 64-point rows are budgeted from 47.7 dB. The model reproduces offset within 0.1 LSB and delay within 20 ps.
+     - Error budget in ``doc/error_budget.rst``; ``tests/test_spectrum.py`` checks the ideal 64-point figure. The
+       agreement bench is not built yet (pending).
+   * - R7
+     - Cth = Cin/4 of about 6 fF is below the smallest MIM unit, and a mixed-size ratio moves the threshold by
+       +-9 mV across cap corners.
+     - minor
+     - Cth is one 2 x 2 um unit and Cin four such units, all drawn as separate instances.
+     - ``comparator_offset`` prints ``threshold_mv`` beside ``offset_mv`` (row comparator_offset, 30 samples at tt).
+   * - R8
+     - The flash has no redundancy; with +-200 mV threshold errors the long record reads 42.3 dB.
+     - minor
+     - Flash thresholds within +-50 mV.
+     - The flash uses the comparator cell, whose threshold and offset ``comparator_offset`` measures. The model bench
+       with each sample's flash thresholds is not built yet (pending).
+   * - R9
+     - The stage-1 kT/C figure at 105 C was the 27 C value.
+     - minor
+     - Corrected to 2.6e-8 V^2.
+     - ``doc/error_budget.rst``.
+   * - R10
+     - An ideal quantizer reads only 52 to 58.3 dB SFDR on bin 19 of 64, so the 58 dB stretch row can print unmet
+       with perfect blocks.
+     - minor
+     - The row is printed and tracked and sets no design target.
+     - ``adc`` at tt prints ``sfdr_db`` (stretch row sfdr).
+   * - R11
+     - Charging a 5 pF mirror gate from the 10 uA reference takes about 0.65 us, already 10 cycles.
+     - moderate
+     - Each block gets a distribution current and its own diode; every bias node settles within 1 % three cycles
+       after vdd reaches 90 %.
+     - ``adc`` starts supply, references, bias and clock from zero (``cm_error_mv``, row cm_startup).

@@ -1,0 +1,122 @@
+Error budget
+============
+
+The converter is budgeted against the 64-point rows, which are the hardest to hold: 45 dB SNDR at typical and
+43 dB at every corner, on bin 19 of a 64-point coherent record at -1 dBFS. Full scale is 1.6 V differential, so one
+LSB is 6.25 mV and the signal power at -1 dBFS is 0.254 V^2. Each figure below says where it comes from: a hand
+estimate, or a named bench run on the schematic (``signoff sim signoff/itaro_flip.toml BENCH --corner C``, or the
+CI run of ``signoff run``). Nothing here comes from an extracted layout or from the model, neither of which exists
+yet.
+
+Noise and distortion allowance
+------------------------------
+
+An ideal 8-bit quantizer reads 47.7 to 51.0 dB on this record, depending on the input phase and offset, so the
+allowance starts from 47.7 dB (4.3e-6 V^2 of quantization error on this record).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Total error at the limit
+     - Left for the analog blocks
+   * - 45 dB at tt
+     - 8.0e-6 V^2
+     - 3.7e-6 V^2
+   * - 43 dB at every corner
+     - 12.7e-6 V^2
+     - 8.4e-6 V^2
+
+At tt the 3.7e-6 V^2 is split as tracking 1.0e-6, finite gain 0.8e-6, settling 0.8e-6 and margin 1.1e-6 V^2.
+Transistor transients carry no device noise, so noise does not reach the 64-point rows; it is budgeted for the
+long-record model row.
+
+kT/C and OTA noise
+------------------
+
+Hand estimate. Stage 1 samples on Cs + Cf = 400 fF per side, so its input-referred kT/C noise is
+2kT/(Cs+Cf) = 2.1e-8 V^2 at 27 C and 2.6e-8 V^2 at 105 C. Stage 2 (200 fF per side) adds 1.0e-8 V^2 after its
+gain of 2, and stages 3 to 6 together 0.7e-8 V^2, for 4.6e-8 V^2 at 105 C. Allowing the same again for the OTAs'
+hold-phase noise gives about 1e-7 V^2, a tenth of the 1.0e-6 V^2 allocation. Capacitor sizes are therefore set by
+matching, parasitics and comparator loading, not by noise. The figure from ``.noise`` comes with the model.
+
+Settling
+--------
+
+The hold window runs from the rise of a hold phase to the fall of the next stage's early sampling phase. The clock
+generator gives 31.3 to 32.1 ns over the four corners (scratch clock bench with lumped loads, schematic), and the
+``residue`` bench reads 31.8 ns at tt. Stage 1 closes its hold-phase loop at 102 MHz at tt and 108 MHz at ss_hot
+(``ota1_loop``), a time constant of 1.5 to 1.6 ns, so the 31 ns window holds about 20 time constants after at
+most 2 ns of slewing (ota1 slews at 196 V/us into 1 pF in a scratch open-loop test). Linear settling error is
+therefore far below the 0.8 mV allocation; what remains of the residue error is static.
+
+Finite gain
+-----------
+
+``ota1_loop`` reads a DC gain of 70.1 to 73.6 dB over the four corners with the real stage 2 load. At the 0.8 V
+end of the residue range and a feedback factor of about 0.4 this is 0.5 to 0.6 mV of residue error, inside the
+1.4 mV allocation.
+
+First-stage residue
+-------------------
+
+The ``residue`` bench steps the input between +0.79 V and -0.79 V differential every period and reads the
+residue 31 ns after the hold phase rises, or when stage 2 samples if that is earlier. It reads 2.15 mV at tt,
+0.58 mV at ss_hot, 2.23 mV at ss_cold and 3.17 mV at ff_cold against the 3.2 mV limit (``signoff sim``, schematic).
+The ff_cold figure has almost no margin. The finite gain accounts for about 0.6 mV. Most of the rest is a memory of the previous
+residue: during the sample phase the output short leaves about 0.25 V between the OTA's first-stage outputs, and
+its gate-drain capacitance carries that into the sampled charge. Neutralising devices across the input pair
+reduce it.
+
+Switch headroom at 1.71 V and -40 C
+-----------------------------------
+
+At ss_cold the transmission gates of nfet_01v8_lvt and pfet_01v8 have a weak point near 1.02 V, where Ron W reaches
+155 kohm um against 1.1 kohm um at 0.5 V (Ron sweep of a 100 um gate, scratch bench, schematic). Sized from that
+sweep, the stage-1 input and flip switches give at most 860 ohm over their node range at ss_cold and 42 to 67 ohm
+at the other corners (``switches`` bench, row switch_ron). Their tracking delay spreads by 34 ps over 0.5 to 1.3 V
+at tt and 42 ps at ss_hot, but by 557 ps at ss_cold, where the dead band sits. A worst-case bound puts the
+tracking error power at (pi f A_d Delta tau)^2 / 2, which keeps it inside 1.5e-6 V^2 at 7.5 MHz for a spread up to
+50 ps. The real delay curve is narrow, so the error is smaller than the bound: a delay-table estimate gives
+1.1e-6 V^2 at 4.45 MHz and 3.2e-6 V^2 at 7.5 MHz at ss_cold (a scratch calculation on the ``switches`` delay
+table, not a converter run). The 64-point row at ss_cold has 8.4e-6 V^2 to spend, so the converter run at ss_cold
+is the judge; the spread row stays open there.
+
+Comparator thresholds against redundancy
+----------------------------------------
+
+Redundancy tolerates +-200 mV differential of threshold error at every 1.5-bit stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - Allocation
+     - Figure
+   * - offset, 3 sigma at the 20 mV limit
+     - 60 mV
+     - 25 mV (3 x 8.36 mV, ``comparator_offset``, 30 samples at tt)
+   * - Cth/Cin ratio and parasitics
+     - 10 mV
+     - 2 mV (threshold 202.05 mV at tt, 198.91 mV at ss_cold, no mismatch, ``comparator_offset``)
+   * - sampling skew, 0.3 ns at 37.7 V/us
+     - 11 mV
+     - hand estimate
+   * - residue not settled at the latch instant
+     - 5 mV
+     - hand estimate
+   * - kickback and common-mode dependence
+     - 10 mV
+     - hand estimate
+   * - total (worst-case sum)
+     - 96 mV
+     -
+
+Flash thresholds
+----------------
+
+The flash has no redundancy, so each threshold must stay within +-50 mV of -Vref/2, 0 and +Vref/2. With no
+mismatch the outer thresholds sit at +-403.5 mV at tt and +-409.5 mV at ss_cold, and the middle one within 0.04 mV
+of zero (scratch flash bench with bench clock sources, schematic). Adding three times the comparator's 8.36 mV
+offset sigma gives at most 35 mV of error, inside the +-50 mV. The flash has not been run under mismatch; the model
+bench with each sample's flash thresholds comes with the model.

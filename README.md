@@ -21,10 +21,11 @@ feedback, every comparator a StrongARM latch, and every switch a transmission ga
 
 ## Results
 
-All figures below come from the schematic, since no block is drawn yet. They were run
-one bench and one corner at a time with `signoff sim signoff/itaro_flip.toml BENCH --corner C` on the cells of this
-landing; CI repeats every one of them in `signoff run`. Corners: tt 1.80 V 27 C; ss_hot 1.71 V 105 C; ss_cold
-1.71 V -40 C; ff_cold 1.89 V -40 C.
+All figures below come from the schematic, since no block is drawn yet. They were run one bench and one corner
+at a time with `signoff sim signoff/itaro_flip.toml BENCH --corner C`, and then all together by `.ci/run` on a
+clean clone with the same circuits and benches. That run's `signoff run` gave the same figures, ended SIGNOFF OPEN
+with every miss in `signoff/pending`, and took 2,670 s on 8 cores. Corners: tt 1.80 V 27 C; ss_hot 1.71 V 105 C;
+ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -32,7 +33,7 @@ landing; CI repeats every one of them in `signoff run`. Corners: tt 1.80 V 27 C;
 | SFDR, same record (stretch) | >= 58 dB at tt | 58.1 dB | 58.3 dB | 55.4 dB | 53.4 dB | adc |
 | Output common mode from the 10th cycle | <= 10 mV | 5.1 mV | 5.9 mV | 7.0 mV | 6.0 mV | adc |
 | Power, analog, clock and references | <= 18 mW at tt | 5.13 mW | 4.83 mW | 4.82 mW | 5.43 mW | adc |
-| SNDR at 20 MS/s (stretch) | >= 43 dB | 47.6 dB | not run | 48.7 dB | not run | adc20 |
+| SNDR at 20 MS/s (stretch) | >= 43 dB | 47.6 dB | 48.5 dB | 48.7 dB | 48.4 dB | adc20 |
 | First-stage residue error, 31 ns hold | <= 3.2 mV | 2.15 mV | 0.58 mV | 2.23 mV | 3.17 mV | residue |
 | First-stage phase margin, loaded by stage 2 | >= 60 deg | 78.2 deg | 80.2 deg | 70.7 deg | 72.0 deg | ota1_loop |
 | Lowest phase margin, stages 2 to 6 | >= 60 deg | 67.4 deg | 72.4 deg | 78.4 deg | 64.0 deg | loops |
@@ -42,7 +43,8 @@ landing; CI repeats every one of them in `signoff run`. Corners: tt 1.80 V 27 C;
 | Stage-1 tracking delay spread, 0.5 to 1.3 V | <= 50 ps | 34 ps | 42 ps | 557 ps | 24 ps | switches |
 
 The transient of the whole converter (about 1,480 MOSFETs, 82 clock cycles) took 21 to 23 minutes on one thread
-at tt, ss_hot and ss_cold and 38 minutes at ff_cold, with six such runs side by side on an 8-core machine.
+at tt, ss_hot and ss_cold and 38 minutes at ff_cold, with six such runs side by side on an 8-core machine. The
+figures at 20 MS/s come from that CI run.
 Rows of the specification not met or not built yet are listed, with their reasons, in `signoff/pending`; CI
 prints that list after every run. The real-number model, the drawn first stage and the checks of the correction
 logic are among them.

@@ -61,7 +61,7 @@ First-stage residue
 -------------------
 
 The ``residue`` bench steps the input between +0.79 V and -0.79 V differential every period and reads the
-residue 31 ns after the hold phase rises, or when stage 2 samples if that is earlier. It reads 2.15 mV at tt,
+residue 31 ns after the hold phase rises, or when stage 2 samples if that is earlier. It reads 2.14 mV at tt,
 0.58 mV at ss_hot, 2.23 mV at ss_cold and 3.17 mV at ff_cold against the 3.2 mV limit (``signoff sim``, schematic).
 The ff_cold figure has almost no margin. The finite gain accounts for about 0.6 mV. Most of the rest is a memory of the previous
 residue: during the sample phase the output short leaves about 0.25 V between the OTA's first-stage outputs, and

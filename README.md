@@ -34,7 +34,7 @@ ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C.
 | Output common mode from the 10th cycle | <= 10 mV | 5.1 mV | 5.9 mV | 7.0 mV | 6.0 mV | adc |
 | Power, analog, clock and references | <= 18 mW at tt | 5.13 mW | 4.83 mW | 4.82 mW | 5.43 mW | adc |
 | SNDR at 20 MS/s (stretch) | >= 43 dB | 47.6 dB | 48.5 dB | 48.7 dB | 48.4 dB | adc20 |
-| First-stage residue error, 31 ns hold | <= 3.2 mV | 2.15 mV | 0.58 mV | 2.23 mV | 3.17 mV | residue |
+| First-stage residue error, 31 ns hold | <= 3.2 mV | 2.14 mV | 0.58 mV | 2.23 mV | 3.17 mV | residue |
 | First-stage phase margin, loaded by stage 2 | >= 60 deg | 78.2 deg | 80.2 deg | 70.7 deg | 72.0 deg | ota1_loop |
 | Lowest phase margin, stages 2 to 6 | >= 60 deg | 67.4 deg | 72.4 deg | 78.4 deg | 64.0 deg | loops |
 | Lowest common-mode loop margin, six OTAs | >= 45 deg | 92.6 deg | 94.1 deg | 94.2 deg | 92.2 deg | loops |

@@ -1,4 +1,4 @@
-* comparator_offset: stage-1 upper comparator threshold by successive approximation
+ITARO-FLIP stage-1 upper comparator threshold and offset by successive approximation
 .param period=66.6667n
 .param nominal=0.2
 .param firststep=0.064

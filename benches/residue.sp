@@ -1,7 +1,10 @@
 ITARO-FLIP first-stage residue after full-scale input steps
 * The input alternates between +0.79 V and -0.79 V differential every period, so each hold phase starts from the
 * shorted outputs and swings to a 0.78 V residue of alternating sign. The error is read 31 ns after the hold phase
-* rises, or at the fall of p2e (stage 2 samples) if that is earlier.
+* rises, or at the fall of p2e (stage 2 samples) if that is earlier. The ideal residue takes the driven input and
+* the driven references, because the converter's own kick through 200 ohm is part of its error; that kick at the
+* pins is printed on its own.
+* The margin is below a millivolt at some corners, so the deck runs at reltol 1e-4 with a 0.1 ns step cap.
 .include $ROOT/spice/stage1.spice
 .include $ROOT/spice/stage2.spice
 
@@ -40,16 +43,19 @@ vib4 vdd ib4 0
 vib5 vdd ib5 0
 vib6 vdd ib6 0
 
-.save v(p1e) v(p2) v(p2e) v(half) v(inp) v(inn) v(r1p) v(r1n) v(refp) v(refn) v(b1h) v(b1l) v(vdd)
-.tran 0.5n {tclk+14.5*period} uic
+.save v(p1e) v(p2) v(p2e) v(half) v(inp) v(inn) v(inp_s) v(inn_s) v(r1p) v(r1n) v(refp_s) v(refn_s) v(b1h) v(b1l)
++ v(vdd)
+.option reltol=1e-4
+.tran 0.1n {tclk+9.5*period} uic
 
 .control
 run
 let res = v(r1p) - v(r1n)
-let vin = v(inp) - v(inn)
-let vref = v(refp) - v(refn)
+let vin = v(inp_s) - v(inn_s)
+let vpins = v(inp) - v(inn)
+let vref = v(refp_s) - v(refn_s)
 let decision = (v(b1h) + v(b1l))/v(vdd) - 1
-foreach cycle 12 13
+foreach cycle 7 8
   meas tran t_sample when v(p1e)=v(half) fall=$cycle
   meas tran t_hold when v(p2)=v(half) rise=1 from=$&t_sample
   meas tran t_next when v(p2e)=v(half) fall=1 from=$&t_hold
@@ -58,12 +64,14 @@ foreach cycle 12 13
     let t_read = t_next
   end
   meas tran vin_s find vin at=$&t_sample
+  meas tran vpins_s find vpins at=$&t_sample
   meas tran res_r find res at=$&t_read
   meas tran vref_r find vref at=$&t_read
   meas tran d_r find decision at=$&t_read
   let error_mv = 1e3*abs(res_r - (2*vin_s - nint(d_r)*vref_r))
+  let kick_mv = 1e3*abs(vpins_s - vin_s)
   let hold_window_ns = 1e9*(t_next - t_hold)
-  print error_mv hold_window_ns
+  print error_mv kick_mv hold_window_ns
 end
 .endc
 .end

@@ -53,19 +53,30 @@ save i(vap) i(vbp) i(vfp) i(van) i(vbn) i(vfn) i(vsh) i(vflp) i(vfln) i(vrp) i(v
 dc vnode 0.45 1.35 0.005
 
 * INPUT AND FLIP
-* The half-cap input switches count at half their Ron, the Ron*C of the Cf path.
+* Each switch's time constant takes the capacitor it charges: 100 fF for a Cs half, 200 fF for Cf.
 let input_range = (v(node) ge 0.499) * (v(node) le 1.301)
-let worst = vector(8)
-let worst[0] = vecmax(input_range*0.5m/abs(i(vap)))
-let worst[1] = vecmax(input_range*0.5m/abs(i(vbp)))
-let worst[2] = vecmax(input_range*1m/abs(i(vfp)))
-let worst[3] = vecmax(input_range*0.5m/abs(i(van)))
-let worst[4] = vecmax(input_range*0.5m/abs(i(vbn)))
-let worst[5] = vecmax(input_range*1m/abs(i(vfn)))
-let worst[6] = vecmax(1m/abs(i(vflp)))
-let worst[7] = vecmax(1m/abs(i(vfln)))
-let ron_max = vecmax(worst)
-let ron_flip = vecmax(worst[6,7])
+let ron = vector(8)
+let ron[0] = vecmax(input_range*1m/abs(i(vap)))
+let ron[1] = vecmax(input_range*1m/abs(i(vbp)))
+let ron[2] = vecmax(input_range*1m/abs(i(vfp)))
+let ron[3] = vecmax(input_range*1m/abs(i(van)))
+let ron[4] = vecmax(input_range*1m/abs(i(vbn)))
+let ron[5] = vecmax(input_range*1m/abs(i(vfn)))
+let ron[6] = vecmax(1m/abs(i(vflp)))
+let ron[7] = vecmax(1m/abs(i(vfln)))
+let load = vector(8)
+let load[0] = 100f
+let load[1] = 100f
+let load[2] = 200f
+let load[3] = 100f
+let load[4] = 100f
+let load[5] = 200f
+let load[6] = 200f
+let load[7] = 200f
+let tau = ron*load*1e12
+let ron_max = vecmax(ron)
+let ron_flip = vecmax(ron[6,7])
+let tau_max = vecmax(tau)
 let ron_short = vecmax(1m/abs(i(vsh)))
 
 * DAC AND RESET
@@ -86,6 +97,7 @@ let rrs[0] = 1m/abs(i(vrp)[0])
 let rrs[1] = 1m/abs(i(vrn)[0])
 let ron_reset = vecmax(rrs)
 echo "ron_max_ohm = $&ron_max"
+echo "tau_max_ps = $&tau_max"
 echo "ron_flip_max_ohm = $&ron_flip"
 echo "ron_refp_max_ohm = $&ron_refp"
 echo "ron_refn_max_ohm = $&ron_refn"

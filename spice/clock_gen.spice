@@ -62,18 +62,18 @@ Xdb1_1n p1b db1_0 vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=5 ad=4.872 as=4
 Xdb1_1p p1b db1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=72.8 l=0.15 nf=12 ad=10.556 as=12.3153 pd=76.28 ps=88.9933
 Xde1_0n de1_0 qe1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xde1_0p de1_0 qe1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xde1_1n de1_1 de1_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xde1_1p de1_1 de1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xde1_2n p1e de1_1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xde1_2p p1e de1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xde1_1n de1_1 de1_0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xde1_1p de1_1 de1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xde1_2n p1e de1_1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 130 fF, mostly the comparators' early-phase buffers
+Xde1_2p p1e de1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdeb1_0n deb1_0 qe1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdeb1_0p deb1_0 qe1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdeb1_1n p1eb deb1_0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdeb1_1p p1eb deb1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LATCH CLOCK 1
-Xld1_0n ld1_0 p1e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xld1_0p ld1_0 p1e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xld1_0n ld1_0 p1e vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L holds lat until the comparators' bottom plates and Cth have settled
+Xld1_0p ld1_0 p1e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xld1_1n ld1_1 ld1_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xld1_1p ld1_1 ld1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xld1_2n l1 ld1_1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -126,18 +126,18 @@ Xdb2_1n p2b db2_0 vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=5 ad=4.872 as=4
 Xdb2_1p p2b db2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=72.8 l=0.15 nf=12 ad=10.556 as=12.3153 pd=76.28 ps=88.9933
 Xde2_0n de2_0 qe2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xde2_0p de2_0 qe2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xde2_1n de2_1 de2_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xde2_1p de2_1 de2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xde2_2n p2e de2_1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xde2_2p p2e de2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xde2_1n de2_1 de2_0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xde2_1p de2_1 de2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xde2_2n p2e de2_1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xde2_2p p2e de2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdeb2_0n deb2_0 qe2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdeb2_0p deb2_0 qe2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdeb2_1n p2eb deb2_0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdeb2_1p p2eb deb2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LATCH CLOCK 2
-Xld2_0n ld2_0 p2e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xld2_0p ld2_0 p2e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xld2_0n ld2_0 p2e vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l2 carries six comparators against nine on l1
+Xld2_0p ld2_0 p2e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xld2_1n ld2_1 ld2_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xld2_1p ld2_1 ld2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xld2_2n l2 ld2_1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

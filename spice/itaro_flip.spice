@@ -12,7 +12,7 @@ xs3 r2p r2n r3p r3n refp refn vcm vcmi p1 p1b p1e p2 p2b l1 ib3 b3h b3l vdd vss 
 xs4 r3p r3n r4p r4n refp refn vcm vcmi p2 p2b p2e p1 p1b l2 ib4 b4h b4l vdd vss stage3
 xs5 r4p r4n r5p r5n refp refn vcm vcmi p1 p1b p1e p2 p2b l1 ib5 b5h b5l vdd vss stage3
 xs6 r5p r5n r6p r6n refp refn vcm vcmi p2 p2b p2e p1 p1b l2 ib6 b6h b6l vdd vss stage3
-xfl r6p r6n refp refn vcm p1 p1b p2 p2b l1 fh fm fl vdd vss flash
+xfl r6p r6n refp refn vcm p1e p1eb p2 p2b l1 fh fm fl vdd vss flash
 
 * WIRE ESTIMATES
 * Clock trunks run the length of the pipeline, about 600 um of met2 each.

@@ -8,8 +8,8 @@ xota xn xp voutp voutn cmc vbpref ib vdd vss ota2
 xcmfb voutp voutn cmc vbpref vcm ps psb ph phb vdd vss cmfb2
 
 * SUB-ADC AND DECODE
-xcmph vinp vinn refp refn vcm vcm vcm ps psb ph phb lat qh qhb vdd vss comparator
-xcmpl vinp vinn refn refp vcm vcm vcm ps psb ph phb lat ql qlb vdd vss comparator
+xcmph vinp vinn vcm vcm refp refn pse lat qh qhb vdd vss comparator
+xcmpl vinp vinn vcm vcm refn refp pse lat ql qlb vdd vss comparator
 xdac qh qhb ql qlb ph ahi ahib alo alob bhi bhib blo blob vdd vss dac_logic
 
 * WIRE ESTIMATES

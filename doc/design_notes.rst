@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from the
+Each entry is a failure met while building the converter, with its cause and the fix. Figures are from the
 schematic, in the scratch or project bench named.
 
 Clock generator and switches
@@ -17,6 +17,19 @@ Clock generator and switches
   stage now has a P/N ratio of 2.6.
 - **Early phase rose too soon.** p1e rose 0.1 ns before p1. Halving the pull-down of the early NAND brought the two
   rising edges within 25 ps.
+- **Early lead lost to the comparators' buffers.** Each comparator now buffers its early phase with a 2/4 um
+  inverter, which took p1e to about 130 fF and p2e to about 105 fF, twice the old load. The lead fell to
+  0.263 ns at ff_cold, and p1e rose 93 ps after p1 at tt. The last two stages of the early-phase drivers are
+  now twice as wide. With the loads measured in a converter slice lumped on a clock_gen alone, the lead is 0.31
+  to 0.53 ns, the gap 0.80 to 1.33 ns, the rising edges within 36 ps and the hold window at least 31.4 ns over
+  the four corners. The slices themselves read leads of 0.40 to 0.42 ns at tt and 0.45 to 0.47 ns at ss_cold.
+- **Latch clock ahead of the comparator.** Without the comparators' kickback capacitors l1 and l2 lost about
+  45 % of their load, and lat rose 0.47 ns (l1) and 0.40 ns (l2) after the early phase at tt, before the
+  comparators' bottom plates had reached vss (about 0.45 ns). In a converter slice with an earlier buffer sizing,
+  the stage-2 comparator's top-plate difference at lat was still 33 mV (about 50 mV input referred) from its
+  settled value at 570 mV of input. The first inverter of each latch chain is longer (L of 1.1 um for l1 and
+  1.2 um for l2, which carries six comparators to l1's nine). lat now rises 0.62 to 0.65 ns after the early phase
+  at tt and 0.80 to 0.84 ns at ss_cold (slices and clock deck), and 0.49 to 0.51 ns at ff_cold (clock deck).
 - **refn DAC switch at ss_hot.** A 4 um nfet_01v8 read 510 ohm at ss_hot, because a fully-on switch is worst hot,
   not cold. It is now 6 um (331 ohm).
 - **ngspice control language.** ``pi`` and ``max()`` do not exist in a control block, a ``save`` list hides AC
@@ -67,14 +80,47 @@ Comparator
 
 - **Track-switch charge when pt falls.** The charge of the 37 um track switch lands on the floating bottom plate
   and depends on the input level. It moved the threshold by -12 mV with 1 ns clock edges, and by -52 mV with
-  0.15 ns edges when pt fell before the latch clock. The cell now keeps the track switches closed until the
-  StrongARM has decided.
+  0.15 ns edges when pt fell before the latch clock. The first cut therefore kept the track switches closed
+  until the StrongARM had decided, which let the input move under the decision (next entry).
+- **Decisions on a moving input.** With its track switches closed until the decision and a latch clock that
+  followed the early phase, the first-cut comparator decided 0.3 to 0.8 ns after the main phase fell, when the
+  flip switches of the stage before and the stage's own input switches had already opened (finding R12 of the
+  design review). In a 16-cycle slice of the converter (-1 dBFS at bin 19 of 64, cycles 10 to 14) the
+  bottom-plate difference moved between the fall of the early phase and the decision by up to 137 mV in stage 2,
+  73 mV in stage 6, 28 mV in stage 1 and 17 mV in the flash at tt, and by up to 51 mV in stage 1 and 28 mV in
+  the flash at ss_cold. The comparator is now sampled on its top plates at the early phase (next entry). In the
+  same slice its top plates open 88 to 94 ps after the early phase falls at tt and 108 to 118 ps at ss_cold, which
+  is 309 to 361 ps before the main phase falls. After that the input still moves by up to 266 mV on the stage-1
+  pins and 216 mV on r1 before the main phase falls, and all 35 decisions at each corner follow the input at the
+  early edge. The decision comes 100 to 210 ps after lat at tt and 145 to 245 ps at ss_cold, at least 0.6 ns
+  before the next hold phase.
+- **Track-switch charge with an early release.** Opening the 33 um track switches on the early phase and
+  latching on the held bottom-plate charge was tried first. Their charge on a bottom node of about 50 fF moved
+  the bottom-plate difference by 112 mV at 200 mV of input at tt. Half-size dummy switches on the opposite clock
+  left 11 mV at 200 mV and 33 mV at 400 mV, with a curvature that changed with level, too much for the flash
+  (one comparator behind clock_gen, scratch bench). The comparator is now bottom-plate sampled like the MDAC. The
+  top plates sit on vdd while the bottom plates track, open first on a local buffer of the early phase, and only
+  then do the bottom plates go to vss and Cth to its compare level. The track switches' charge lands on nodes
+  that are driven afterwards, so it does not reach the sampled charge. The cell lost the decision-gated release
+  logic, the kickback capacitors and the dual output drivers, and has 43 MOSFETs against 57.
+- **Top plates opened after the track switches.** With a 1/2 um first buffer the top-plate switch gates took
+  0.19 ns to rise at tt, and the track NMOS began to turn off before the top plates were free. The first buffer
+  is 2/4 um and the second has a weak pull-down (2 um against 6 um), so en falls only once x is near vdd.
+- **StrongARM decided against its input.** With the kickback capacitors still on lat, the held top plates sat
+  near 1.25 V when lat rose. The input pair then pulled xp and xn close to ground before the latch regenerated,
+  and near the threshold the decision followed the coupling of the falling sources instead of the input: at
+  ss_cold inputs 10 to 20 mV below the threshold read as above. The capacitors only served while the input stayed
+  connected. Without them the decisions are monotonic in 1 mV steps at ss_cold.
+- **Cth settling at ss_cold.** The compare level of Cth is often refp, which a PMOS passes with about 0.3 V of
+  overdrive at ss_cold. With 6 um switches the threshold read 195.3 mV instead of 200 mV. The compare-side PMOS
+  is now 12 um, and the scratch bench reads 197.4 to 199.1 mV over the four corners.
 - **Hysteresis from a NAND latch.** With a NAND latch on the StrongARM outputs, the load on those outputs depended
   on the stored decision and biased each decision towards the previous one by about 2 mV. Inverters now buffer
   the StrongARM outputs, and the output latch is driven from them.
 - **Kickback at ss_cold.** In the ss_cold dead band the track switch passes little current, so the two top plates
   were kicked unequally: +24 mV of threshold error, and top plates pulled down to 0.69 V, which stalled the input
-  pair. Small gate capacitors from the latch clock to each top plate bring it to about +1 mV.
+  pair. Small gate capacitors from the latch clock to each top plate brought it to about +1 mV. They went with
+  the top-plate sampling, which holds no input during the decision.
 - **Bogus first decision.** The start of the offset bench had the reset and track switches closed together, and 13
   of 30 samples read exactly 0 mV. The search skips the first cycle.
 - **Slow decision at ss_cold.** A NOR latch with series PMOS, a heavy load on the buffered outputs and a slow input
@@ -82,6 +128,11 @@ Comparator
   of 8 um give 751 ps.
 - **Bench time step.** The 20 ps output step also capped the time step, so the offset bench took 105 s a sample.
   A 0.1 ns cap gives 20 s, and thresholds agree within about 0.2 mV across time-step and tolerance settings.
+  The offset bench now holds stage 1 and stage 2 and takes about 47 s a sample with a 0.5 ns cap. ``.option klu``
+  made it slower.
+- **Offset bench read during the kick.** A shortened search read the input pins 2 ns after p1e fell, while the
+  comparators' bottom plates pull them towards vss, and printed 202.2 mV for a 197.9 mV threshold. The bench
+  reads the pins in the middle of p1.
 
 Benches
 -------

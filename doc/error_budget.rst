@@ -85,7 +85,11 @@ is the judge; the spread row stays open there.
 Comparator thresholds against redundancy
 ----------------------------------------
 
-Redundancy tolerates +-200 mV differential of threshold error at every 1.5-bit stage.
+Redundancy tolerates +-200 mV differential of threshold error at every 1.5-bit stage. Each comparator samples
+on its top plates, which open about 0.1 ns after the early phase falls (88 to 118 ps in converter slices at tt
+and ss_cold) and 0.31 to 0.36 ns before the main phase falls. The figures below are read in the real stage 1
+(``comparator_offset``: stage 1 behind clock_gen and bias_gen, loaded by stage 2, the rest of the converter's
+clock load lumped, input through 200 ohm per side), schematic.
 
 .. list-table::
    :header-rows: 1
@@ -95,28 +99,65 @@ Redundancy tolerates +-200 mV differential of threshold error at every 1.5-bit s
      - Figure
    * - offset, 3 sigma at the 20 mV limit
      - 60 mV
-     - 25 mV (3 x 8.36 mV, ``comparator_offset``, 30 samples at tt)
-   * - Cth/Cin ratio and parasitics
+     - 19 mV (3 x 6.28 mV, ``comparator_offset``, 30 samples at tt)
+   * - Cth/Cin ratio, parasitics and settling
      - 10 mV
-     - 2 mV (threshold 202.05 mV at tt, 198.91 mV at ss_cold, no mismatch, ``comparator_offset``)
+     - 6.1 mV (threshold 197.86 mV at tt, 198.88 mV at ss_hot, 193.86 mV at ss_cold and 197.39 mV at ff_cold,
+       no mismatch, ``comparator_offset``)
    * - sampling skew, 0.3 ns at 37.7 V/us
      - 11 mV
-     - hand estimate
+     - 3.8 mV (the MDAC samples when its summing-node switch opens on the early phase, the comparator about
+       0.1 ns later, hand estimate from the slice timing)
    * - residue not settled at the latch instant
      - 5 mV
-     - hand estimate
+     - 3.2 mV (the residue is sampled 0.31 to 0.36 ns before the hold phase ends, so it carries the residue
+       error, at most the ``residue`` row)
    * - kickback and common-mode dependence
      - 10 mV
-     - hand estimate
+     - in the thresholds above, which are read from the decisions with the latch's own kick; the dependence
+       on common mode is not measured on its own
    * - total (worst-case sum)
      - 96 mV
-     -
+     - 32 mV
 
 Flash thresholds
 ----------------
 
-The flash has no redundancy, so each threshold must stay within +-50 mV of -Vref/2, 0 and +Vref/2. With no
-mismatch the outer thresholds sit at +-403.5 mV at tt and +-409.5 mV at ss_cold, and the middle one within 0.04 mV
-of zero (scratch flash bench with bench clock sources, schematic). Adding three times the comparator's 8.36 mV
-offset sigma gives at most 35 mV of error, inside the +-50 mV. The flash has not been run under mismatch; the model
-bench with each sample's flash thresholds comes with the model.
+The flash has no redundancy, so each threshold must stay within +-50 mV of -Vref/2, 0 and +Vref/2 (project row
+flash_threshold). The ``flash_thresholds`` bench finds the three thresholds behind stage 6, with clock_gen and
+bias_gen and the rest of the converter's clock load lumped, and refers each to stage 6's residue at the flash's
+sampling instant. Its searches end within 2 mV of each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fh
+     - fm
+     - fl
+     - Worst error
+   * - tt
+     - 400.14 mV
+     - -0.90 mV
+     - -397.20 mV
+     - 2.80 mV
+   * - ss_hot
+     - 401.23 mV
+     - -1.87 mV
+     - -397.38 mV
+     - 2.62 mV
+   * - ss_cold
+     - 400.65 mV
+     - 2.86 mV
+     - -397.51 mV
+     - 2.86 mV
+   * - ff_cold
+     - 399.68 mV
+     - -0.51 mV
+     - -397.12 mV
+     - 2.88 mV
+
+These are nominal runs (``signoff sim``, no mismatch, schematic). Under mismatch, 30 samples at tt read a sigma
+of 10.3 mV for fh, 8.2 mV for fm and 6.8 mV for fl, and a worst error of 23.9 mV over all samples and thresholds
+(10.3 mV on average), inside the +-50 mV. The sigma of fh rests on 30 samples, so three sigma of it (31 mV) is
+the more cautious bound.

@@ -22,7 +22,8 @@ Clock generator and switches
   0.263 ns at ff_cold, and p1e rose 93 ps after p1 at tt. The last two stages of the early-phase drivers are
   now twice as wide. With the loads measured in a converter slice lumped on a clock_gen alone, the lead is 0.31
   to 0.53 ns, the gap 0.80 to 1.33 ns, the rising edges within 36 ps and the hold window at least 31.4 ns over
-  the four corners. The slices themselves read leads of 0.40 to 0.42 ns at tt and 0.45 to 0.47 ns at ss_cold.
+  the four corners. The converter slices read leads of 0.40 to 0.42 ns at tt, 0.45 to 0.47 ns at ss_cold and
+  0.31 to 0.33 ns at ff_cold, where the margin to the 0.3 ns floor is only 8 ps, as before the change.
 - **Latch clock ahead of the comparator.** Without the comparators' kickback capacitors l1 and l2 lost about
   45 % of their load, and lat rose 0.47 ns (l1) and 0.40 ns (l2) after the early phase at tt, before the
   comparators' bottom plates had reached vss (about 0.45 ns). In a converter slice with an earlier buffer sizing,
@@ -93,7 +94,9 @@ Comparator
   is 309 to 361 ps before the main phase falls. After that the input still moves by up to 266 mV on the stage-1
   pins and 216 mV on r1 before the main phase falls, and all 35 decisions at each corner follow the input at the
   early edge. The decision comes 100 to 210 ps after lat at tt and 145 to 245 ps at ss_cold, at least 0.6 ns
-  before the next hold phase.
+  before the next hold phase. A slice at ff_cold gives 72 to 76 ps, 233 to 262 ps before the main phase, all 35
+  decisions right and at least 0.4 ns to the next hold phase. The adc bench at tt reads 49.5 dB of SNDR
+  against 48.4 dB with the first-cut comparator (``signoff sim``, schematic).
 - **Track-switch charge with an early release.** Opening the 33 um track switches on the early phase and
   latching on the held bottom-plate charge was tried first. Their charge on a bottom node of about 50 fF moved
   the bottom-plate difference by 112 mV at 200 mV of input at tt. Half-size dummy switches on the opposite clock
@@ -116,7 +119,8 @@ Comparator
   is now 12 um, and the scratch bench reads 197.4 to 199.1 mV over the four corners.
 - **Hysteresis from a NAND latch.** With a NAND latch on the StrongARM outputs, the load on those outputs depended
   on the stored decision and biased each decision towards the previous one by about 2 mV. Inverters now buffer
-  the StrongARM outputs, and the output latch is driven from them.
+  the StrongARM outputs, and the output latch is driven from them. With the top-plate sampled cell, decisions at
+  ss_cold on inputs 0.5 to 1 mV apart, taken in mixed order, agree with one threshold within 0.6 mV.
 - **Kickback at ss_cold.** In the ss_cold dead band the track switch passes little current, so the two top plates
   were kicked unequally: +24 mV of threshold error, and top plates pulled down to 0.69 V, which stalled the input
   pair. Small gate capacitors from the latch clock to each top plate brought it to about +1 mV. They went with
@@ -125,11 +129,12 @@ Comparator
   of 30 samples read exactly 0 mV. The search skips the first cycle.
 - **Slow decision at ss_cold.** A NOR latch with series PMOS, a heavy load on the buffered outputs and a slow input
   pair gave 1.33 ns at 1 mV overdrive. Dual drivers with a keeper, small gates, an input pair of 6/0.5 and a tail
-  of 8 um give 751 ps.
+  of 8 um gave 751 ps. The output latch is now a cross-coupled pair that the buffered outputs pull down, six
+  MOSFETs against twelve. At about 1 mV from the threshold at ss_cold the StrongARM resolves 0.52 to 0.60 ns
+  after lat and the rising output of the latch passes vdd/2 within 0.76 ns (scratch bench, one comparator).
 - **Bench time step.** The 20 ps output step also capped the time step, so the offset bench took 105 s a sample.
   A 0.1 ns cap gives 20 s, and thresholds agree within about 0.2 mV across time-step and tolerance settings.
-  The offset bench now holds stage 1 and stage 2 and takes about 47 s a sample with a 0.5 ns cap. ``.option klu``
-  made it slower.
+  The offset bench now holds stage 1 and stage 2 and takes about 47 s a sample with a 0.5 ns cap.
 - **Offset bench read during the kick.** A shortened search read the input pins 2 ns after p1e fell, while the
   comparators' bottom plates pull them towards vss, and printed 202.2 mV for a 197.9 mV threshold. The bench
   reads the pins in the middle of p1.

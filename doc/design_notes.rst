@@ -159,6 +159,13 @@ Benches
   whole circuit, which tightens the time-step control sevenfold. ``set xtrtol=7`` keeps the analog default. Even
   so the converter bench took 38.8 minutes at tt on ngspice's default solver, with 26 % of the time spent factoring
   the 8,000-equation matrix. ``.option klu`` ran a 12-cycle slice in 189 s against 319 s.
+- **Top-plate pins in the first-stage loop bench.** ``ota1_loop`` gives stage 2's tracking comparators a DC path
+  by tying their top plates to vcm through 1 GH. The top-plate sampled comparator holds those plates on vdd
+  through its own switch while it tracks, so each pin now carries the switch current, and at ss_cold the
+  operating point failed (gmin and source stepping both gave up) and pm_deg read no value. With the four pins
+  removed from a copy of the bench it converges and reads 70.8 degrees at ss_cold. The bench still carries the
+  pins, so the row reads no value at ss_cold until they are removed. The same bench converges at tt (78.2
+  degrees), ss_hot (80.3) and ff_cold (71.9), and ``loops``, which starts without plain Newton, at all four.
 - **Half-set latches in the loop operating point.** After the comparator's output latch became a driven pair
   with a weak keeper, ``ota1_loop`` read 53 degrees at ss_cold where it had read 71. With its latch clock low the
   comparator only holds its state, and the operating point found the keeper half way between the rails, which left

@@ -77,26 +77,6 @@ lcmcnext3 cmcnext3 xnext3.cmc 1e9
 ecmcnext4 cmcnext4 0 value={v(xnext4.vbpref) + (v(s4p) + v(s4n))/2 - 0.9}
 lcmcnext4 cmcnext4 xnext4.cmc 1e9
 
-* Floating top plates of the tracking comparators sit at their reset level.
-ltopnext2hp xnext2.xcmph.topp vcm 1e9
-ltopnext2hn xnext2.xcmph.topn vcm 1e9
-ltopnext2lp xnext2.xcmpl.topp vcm 1e9
-ltopnext2ln xnext2.xcmpl.topn vcm 1e9
-ltopnext3hp xnext3.xcmph.topp vcm 1e9
-ltopnext3hn xnext3.xcmph.topn vcm 1e9
-ltopnext3lp xnext3.xcmpl.topp vcm 1e9
-ltopnext3ln xnext3.xcmpl.topn vcm 1e9
-ltopnext4hp xnext4.xcmph.topp vcm 1e9
-ltopnext4hn xnext4.xcmph.topn vcm 1e9
-ltopnext4lp xnext4.xcmpl.topp vcm 1e9
-ltopnext4ln xnext4.xcmpl.topn vcm 1e9
-ltopflashhp xflash.xcmph.topp vcm 1e9
-ltopflashhn xflash.xcmph.topn vcm 1e9
-ltopflashmp xflash.xcmpm.topp vcm 1e9
-ltopflashmn xflash.xcmpm.topn vcm 1e9
-ltopflashlp xflash.xcmpl.topp vcm 1e9
-ltopflashln xflash.xcmpl.topn vcm 1e9
-
 * Latches are pinned, because gmin stepping otherwise ends on their metastable points. The holding stages keep
 * the zero-input decision (upper comparator low, lower high, so D = 0 and the residue is zero), at their ports and
 * in their StrongARMs. The tracking comparators hold a low output, which their gated decoders do not pass on.

@@ -1,7 +1,7 @@
 ITARO-FLIP stage 1 hold-phase loop gain, loaded by stage 2
-* Clocks are static in the hold configuration of stage 1 (p2 high), so stage 2 samples. The summing nodes, the
-* CMFB island and stage 2's floating comparator top plates have no DC path in hold, so each gets one through
-* 1 GH that sets the operating point and is open in AC. Stage 1's decisions are pinned the same way to D = 0,
+* Clocks are static in the hold configuration of stage 1 (p2 high), so stage 2 samples. The summing nodes and the
+* CMFB island have no DC path in hold, so each gets one through 1 GH that sets the operating point and is open in
+* AC. Stage 1's decisions are pinned the same way to D = 0,
 * because a latch left to the operating point can settle half way and leave the DAC switches half on.
 * The loop is read at the OTA's gates: a differential current at the summing nodes gives the amplifier's gain
 * (output over input), one at the outputs gives the feedback factor, and their product is the return ratio.
@@ -37,10 +37,6 @@ ecm2 cmset2 0 value={v(xs2.vbpref) + 5*((v(r2p) + v(r2n))/2 - 0.9)}
 lcm2 cmset2 xs2.cmc 1e9
 lq1h q1h 0 1e9
 lq1l q1l vdd 1e9
-ltophp xs2.xcmph.topp vcm 1e9
-ltophn xs2.xcmph.topn vcm 1e9
-ltoplp xs2.xcmpl.topp vcm 1e9
-ltopln xs2.xcmpl.topn vcm 1e9
 
 * INJECTION
 ixp 0 xs1.xp dc 0 ac 0

@@ -1,18 +1,44 @@
 .subckt switches1 vinp vinn bap bbp bfp ban bbn bfn xp xn outp outn refp refn vcmi ps psb pse ph phb ahi ahib alo alob bhi bhib blo blob vdd vss
 
 * INPUT
-Xinapn vinp ps bap vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ half the Cf switch for half the cap
-Xinapp vinp psb bap vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinbpn vinp ps bbp vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinbpp vinp psb bbp vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinfpn vinp ps bfp vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ 0.86 kohm at 1.02 V, ss_cold
-Xinfpp vinp psb bfp vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
-Xinann vinn ps ban vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinanp vinn psb ban vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinbnn vinn ps bbn vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinbnp vinn psb bbn vdd sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinfnn vinn ps bfn vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
-Xinfnp vinn psb bfn vdd sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+* Each side's input devices sit in wells of their own, the NMOS in a p-well isolated by deep n-well, so their
+* bodies can follow the input while it is tracked. Without body effect the dead band near 1.0 V at 1.71 V and
+* -40 C closes from about 0.18 V of missing overdrive to a few tens of millivolts.
+Xinapn vinp ps bap pwp sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ half the Cf switch for half the cap
+Xinapp vinp psb bap nwp sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinbpn vinp ps bbp pwp sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinbpp vinp psb bbp nwp sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinfpn vinp ps bfp pwp sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ 0.86 kohm at 1.02 V, ss_cold
+Xinfpp vinp psb bfp nwp sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+Xinann vinn ps ban pwn sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinanp vinn psb ban nwn sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinbnn vinn ps bbn pwn sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinbnp vinn psb bbn nwn sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinfnn vinn ps bfn pwn sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+Xinfnp vinn psb bfn nwn sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+
+* BODY TIES
+* Bodies follow the input on ps and return to the rails on ph, which never overlaps ps, so a body is never tied to
+* both. In hold a body at the input would forward bias the junction on a bottom plate driven to a reference.
+Xtpwpn pwp ps vinp pwp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtpwpp pwp psb vinp nwp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtnwpn nwp ps vinp pwp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtnwpp nwp psb vinp nwp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xhpwp pwp ph vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhnwp nwp phb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtpwnn pwn ps vinn pwn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtpwnp pwn psb vinn nwn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtnwnn nwn ps vinn pwn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtnwnp nwn psb vinn nwn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xhpwn pwn ph vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhnwn nwn phb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WELL ESTIMATES
+* About 600 um2 of well a side, p-well to deep n-well on vdd and n-well to substrate.
+cwpwp pwp vdd 60f
+cwnwp nwp vss 60f
+cwpwn pwn vdd 60f
+cwnwn nwn vss 60f
 
 * SUMMING NODE RESET
 Xrstp xp pse vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 230 to 340 ohm, kept small for low injection

@@ -5,17 +5,17 @@
 * bodies can follow the input while it is tracked. Without body effect the dead band near 1.0 V at 1.71 V and
 * -40 C closes from about 0.18 V of missing overdrive to a few tens of millivolts.
 Xinapn vinp ps bap pwp sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ half the Cf switch for half the cap
-Xinapp vinp psb bap nwp sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinapp vinp psb bap nwp sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 Xinbpn vinp ps bbp pwp sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinbpp vinp psb bbp nwp sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinfpn vinp ps bfp pwp sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ 0.86 kohm at 1.02 V, ss_cold
-Xinfpp vinp psb bfp nwp sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+Xinbpp vinp psb bbp nwp sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+Xinfpn vinp ps bfp pwp sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ fades out above 1.0 V at ss_cold, where the PMOS takes over
+Xinfpp vinp psb bfp nwp sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ twice the NMOS, for the last of the dead band near 1.06 V
 Xinann vinn ps ban pwn sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinanp vinn psb ban nwn sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinanp vinn psb ban nwn sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 Xinbnn vinn ps bbn pwn sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
-Xinbnp vinn psb bbn nwn sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+Xinbnp vinn psb bbn nwn sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 Xinfnn vinn ps bfn pwn sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
-Xinfnp vinn psb bfn nwn sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
+Xinfnp vinn psb bfn nwn sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
 
 * BODY TIES
 * Bodies follow the input on ps and return to the rails on ph, which never overlaps ps, so a body is never tied to

@@ -28,14 +28,14 @@ Xpre1_3n early1 pre1_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 Xpre1_3p early1 pre1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 1 LEAD DELAY
-Xlead1_0n lead1_0 early1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.31 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L trimmed for a 0.3 to 0.6 ns lead at every corner
-Xlead1_0p lead1_0 early1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.31 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlead1_1n lead1_1 lead1_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.31 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlead1_1p lead1_1 lead1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.31 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlead1_2n lead1_2 lead1_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.31 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlead1_2p lead1_2 lead1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.31 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlead1_3n late1 lead1_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.31 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlead1_3p late1 lead1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.31 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlead1_0n lead1_0 early1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L trimmed for a 0.3 to 0.6 ns lead at every corner
+Xlead1_0p lead1_0 early1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlead1_1n lead1_1 lead1_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlead1_1p lead1_1 lead1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlead1_2n lead1_2 lead1_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlead1_2p lead1_2 lead1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlead1_3n late1 lead1_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlead1_3p late1 lead1_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 1 GATING
 Xge1na qe1 late1 ge1_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,10 +56,10 @@ Xdr1_1n dr1_1 dr1_0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=
 Xdr1_1p dr1_1 dr1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 Xdr1_2n p1 dr1_1 vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 $ about 2.1 pF of switch gates and trunk
 Xdr1_2p p1 dr1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
-Xdb1_0n db1_0 qm1 vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ two stages, sized to land with the three-stage p1
-Xdb1_0p db1_0 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
-Xdb1_1n p1b db1_0 vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=5 ad=4.872 as=4.872 pd=35.34 ps=35.34
-Xdb1_1p p1b db1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=72.8 l=0.15 nf=12 ad=10.556 as=12.3153 pd=76.28 ps=88.9933
+Xdb1_0n db1_0 qm1 vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ two stages, sized to land with the three-stage p1
+Xdb1_0p db1_0 qm1 vdd vdd sky130_fd_pr__pfet_01v8 w=10.6 l=0.15 ad=3.074 as=3.074 pd=21.78 ps=21.78
+Xdb1_1n p1b db1_0 vss vss sky130_fd_pr__nfet_01v8 w=39.2 l=0.15 nf=7 ad=6.496 as=6.496 pd=47.12 ps=47.12 $ p1b also carries the doubled stage-1 input PMOS
+Xdb1_1p p1b db1_0 vdd vdd sky130_fd_pr__pfet_01v8 w=97.07 l=0.15 nf=16 ad=14.075 as=15.834 pd=101.7 ps=114.42
 Xde1_0n de1_0 qe1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xde1_0p de1_0 qe1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xde1_1n de1_1 de1_0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,14 +94,14 @@ Xpre2_3n early2 pre2_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 Xpre2_3p early2 pre2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 2 LEAD DELAY
-Xlead2_0n lead2_0 early2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.31 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlead2_0p lead2_0 early2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.31 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlead2_1n lead2_1 lead2_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.31 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlead2_1p lead2_1 lead2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.31 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlead2_2n lead2_2 lead2_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.31 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlead2_2p lead2_2 lead2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.31 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlead2_3n late2 lead2_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.31 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlead2_3p late2 lead2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.31 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlead2_0n lead2_0 early2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlead2_0p lead2_0 early2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlead2_1n lead2_1 lead2_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlead2_1p lead2_1 lead2_0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlead2_2n lead2_2 lead2_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlead2_2p lead2_2 lead2_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlead2_3n late2 lead2_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlead2_3p late2 lead2_2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.32 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASE 2 GATING
 Xge2na qe2 late2 ge2_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

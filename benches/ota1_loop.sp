@@ -45,6 +45,8 @@ iop 0 r1p dc 0 ac 0
 ion 0 r1n dc 0 ac 0
 
 .control
+* Plain Newton fails at -40 C on nodes between off devices and leaves a state that gmin stepping cannot leave.
+option noopiter
 op
 let tail_op = v(vdd) - v(xs1.xota.tail)
 

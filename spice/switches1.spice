@@ -33,13 +33,6 @@ Xtnwnp nwn psb vinn nwn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 Xhpwn pwn ph vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xhnwn nwn phb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* WELL ESTIMATES
-* About 600 um2 of well a side, p-well to deep n-well on vdd and n-well to substrate.
-cwpwp pwp vdd 60f
-cwnwp nwp vss 60f
-cwpwn pwn vdd 60f
-cwnwn nwn vss 60f
-
 * SUMMING NODE RESET
 Xrstp xp pse vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 230 to 340 ohm, kept small for low injection
 Xrstn xn pse vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -42,9 +42,26 @@ Clock generator and switches
   re-estimated with these figures.
 - **Tracking dead band at ss_cold.** Near 1.0 V at ss_cold neither device of a transmission gate is well on
   (155 kohm um at 1.02 V against 1.07 kohm um at 0.5 V), and the tracking delay there is about three times Ron C.
-  Widening the switch barely helps, because each micrometre adds about 2.3 fF of its own junction and overlap
-  capacitance to the bottom plate: 1.5 times the width cut the spread only from 557 to 489 ps. The delay spread
-  therefore stays above its 50 ps bound at ss_cold.
+  The stage-1 input network's delay spread over 0.5 to 1.3 V (``switches``, row tracking_spread, 50 ps) took three
+  recorded attempts:
+
+  1. Wider switches barely help, because each micrometre adds about 2.3 fF of its own junction and overlap
+     capacitance to the bottom plate: 1.5 times the width cut the spread only from 557 to 489 ps.
+  2. The dead band comes from both thresholds with their body effect (0.79 V and 1.10 V at 0.9 V of source-body
+     bias). A single 180 um gate on 200 fF spread by 407 ps with its bodies on the rails and by 44 ps with its bodies
+     on the input (scratch AC bench, ss_cold). The input devices now sit in wells of their own, the NMOS in a p-well
+     isolated by deep n-well, and small switches tie each body to the input on ps and to its rail on ph, because in
+     hold a body left on the input would forward bias the junction on a bottom plate driven to a reference. The
+     spread fell to 63.0 ps at ss_cold (16.3 ps at tt). The converter at ss_cold with the input at bin 31 of 64
+     (7.27 MHz, a scratch copy of ``adc``) read 50.85 dB SNDR and 56.0 dB SFDR against 45.76 dB and 49.9 dB with
+     the first cut's switches. Estimated well capacitance (60 fF a well) moved the spread by 0.07 ps. Wider NMOS
+     did not help (62.1 ps at 1.5 times, 62.8 ps at twice), wider PMOS did (50.8 ps at 1.5 times, 44.6 ps at
+     twice), because the delay peaks at 1.06 V where the PMOS is just turning on.
+  3. Body ties with the input PMOS at twice the NMOS width: 44.6 ps at ss_cold (row met) and 9.8 ps at tt. The
+     converter at ss_cold, bin 31, read 49.60 dB SNDR and 55.98 dB SFDR. The 1.25 dB below attempt 2 lies inside
+     the scatter of a 64-point record (an ideal quantizer reads 47.7 to 51.0 dB on it), and the SFDR is the same,
+     so this design was kept. It adds about 450 fF to p1b, so the p1b driver's two stages were widened by 1.36
+     times, which brought the p1b edge back within 15 ps of p1 at every corner (it lagged by up to 52 ps).
 
 Amplifiers, common-mode feedback and bias
 -----------------------------------------
@@ -159,13 +176,27 @@ Benches
   whole circuit, which tightens the time-step control sevenfold. ``set xtrtol=7`` keeps the analog default. Even
   so the converter bench took 38.8 minutes at tt on ngspice's default solver, with 26 % of the time spent factoring
   the 8,000-equation matrix. ``.option klu`` ran a 12-cycle slice in 189 s against 319 s.
-- **Top-plate pins in the first-stage loop bench.** ``ota1_loop`` gives stage 2's tracking comparators a DC path
-  by tying their top plates to vcm through 1 GH. The top-plate sampled comparator holds those plates on vdd
-  through its own switch while it tracks, so each pin now carries the switch current, and at ss_cold the
-  operating point failed (gmin and source stepping both gave up) and pm_deg read no value. With the four pins
-  removed from a copy of the bench it converges and reads 70.8 degrees at ss_cold. The bench still carries the
-  pins, so the row reads no value at ss_cold until they are removed. The same bench converges at tt (78.2
-  degrees), ss_hot (80.3) and ff_cold (71.9), and ``loops``, which starts without plain Newton, at all four.
+- **Top-plate pins in the loop benches.** ``ota1_loop`` and ``loops`` gave the tracking comparators a DC path by
+  tying their top plates to vcm through 1 GH. The top-plate sampled comparator holds those plates on vdd through its
+  own switch while it tracks, so each pin carried the switch current, and at ss_cold the ``ota1_loop`` operating
+  point failed (gmin and source stepping both gave up). The pins are removed from both benches, since the plates
+  are driven.
+- **Residue figure set by the simulator's tolerance.** At the default reltol of 1e-3 and a 0.5 ns step cap the
+  ``residue`` bench read 3.17 mV at ff_cold against its 3.2 mV limit, and at reltol 1e-4 and a 0.1 ns cap it read
+  3.25 and 3.27 mV. The bench also took its ideal from the input pins at the p1e edge, where the converter's own
+  kick through the 200 ohm source adds 0.5 to 0.7 mV that the gain of two doubles. The bench now runs at reltol
+  1e-4 and a 0.1 ns cap, takes its ideal from the driven input and references, and prints the kick at the pins as
+  ``kick_mv``. It then read 1.45 mV at tt, 1.50 mV at ss_cold and 1.80 mV at ff_cold; a run at reltol 1e-5 and a
+  0.05 ns cap read 1.800 to 1.802 mV at ff_cold, within 0.002 mV. From a zero start the error settles within
+  0.01 mV by the 6th cycle (1.86, 1.82, 1.80 and 1.80 mV at cycles 4 to 7), so the bench reads cycles 7 and 8 and
+  stops after 9.5 periods, a third shorter than before.
+- **Switch row at half resistance.** The switch row divided the resistance of the 90 um half-capacitor input
+  switches by two, to compare them with the Cf switch on equal Ron C, so a 1.72 kohm switch at ss_cold was printed
+  as 0.86 kohm against 1 kohm. The bench now prints the true worst resistance (``ron_max_ohm``) and the row judges
+  the worst Ron times the capacitor each switch charges (``tau_max_ps``, at most 200 ps, which is 1 kohm on Cf).
+- **Plain Newton in the first-stage loop bench.** Without the top-plate pins the ``ota1_loop`` operating point
+  failed at ff_cold (time step too small in the transient fallback) after a failed plain Newton attempt. The bench
+  now sets ``option noopiter`` as ``loops`` does, and converges at all four corners.
 - **Half-set latches in the loop operating point.** After the comparator's output latch became a driven pair
   with a weak keeper, ``ota1_loop`` read 53 degrees at ss_cold where it had read 71. With its latch clock low the
   comparator only holds its state, and the operating point found the keeper half way between the rails, which left

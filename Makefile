@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/rtl/correction_cosim.vvp
 
-.PHONY: all setup rtl adc test clean
+.PHONY: all setup rtl adc crossed test clean
 
 all: rtl
 
@@ -18,6 +18,10 @@ $(COSIM): rtl/correction.sv tb/correction_cosim.sv
 
 adc: setup rtl
 	signoff sim signoff/itaro_flip.toml adc --corner tt | grep -E "sndr_db|sfdr_db|power_mw|cm_error_mv|^adc"
+
+# Each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
+crossed: setup rtl
+	$(PYTHON) tools/crossed.py
 
 test: setup rtl
 	$(PYTHON) -m pytest

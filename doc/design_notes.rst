@@ -62,6 +62,42 @@ Amplifiers, common-mode feedback and bias
   error of a stage 3 fell to 2.4 to 3.5 mV at tt and stays within 4.7 mV at the other corners (scratch bench of
   two stage3 cells, schematic).
 
+- **Output common mode set by a replica.** Each OTA's output common mode settled at vcm plus the difference
+  between vbpref, made by a diode carrying the first-stage sense current, and the gate voltage that its
+  second-stage sources needed. The switched-capacitor network passes that difference to the outputs unchanged,
+  so a width trim (4.6 um against 5) set the nominal, and the sense units, the diode and the sources set the
+  mismatch. The ``common_mode`` bench read 20.1 mV worst of 30 samples at tt, with 20 samples over 10 mV; the
+  sense units (3 mV threshold sigma in ota2 and ota3) and the diode (2.7 mV) were the largest terms. vbpref is
+  now made by a follower of cmc inside each OTA, so Cr is refreshed to the level that the sources actually need,
+  and the sense diode sits on an internal node that serves only the first-stage loop. Xsensed and the sources
+  no longer move the common mode (below 0.1 mV per mV of threshold shift), and the same bench reads 13.1 mV.
+- **Follower stuck at start-up.** The first follower had no bleed current. At power-up cmc starts high, its
+  input device is off, and each refresh pumped Cr's charge into vbpref until vbpref sat above the range of the
+  NMOS refresh switch; the outputs stayed near ground for the whole run. Matched bleeds from vg on both follower
+  nodes now pull vbpref down to where the output device carries the bleed current. Being matched, they leave
+  the follower balanced once the input device conducts.
+- **Follower offset at ss_cold.** The follower's input device drains into the mirror diode (0.75 V at ss_cold)
+  and its output device into vbpref (0.47 V). The 0.3 V of drain difference gave 2.2 mV of static common-mode
+  offset at ss_cold with bleeds of L = 1 um, and 1.5 mV with bleeds of L = 4 um (operating point of a stage
+  holding into the next, scratch bench, schematic). It is why the ``common_mode`` bench reads 3.9 mV at ss_cold
+  against 1.2 mV at tt.
+- **Common mode in hold under mismatch.** In the sample phase the output short drives the last residue through
+  the Miller capacitors onto the first-stage outputs, which stay apart by up to 0.25 V (see the residue memory
+  entry above). Mismatched sense units and drivers weigh that split differently, so the sources need a slightly
+  different cmc in sample and in hold. cmc floats in hold, so the change reaches the outputs multiplied by the
+  ratio of all capacitance on cmc to 2Cc, about three in stage 3. With a 1 mV threshold shift in one sense unit
+  the hold-phase common mode moves by 0.6 to 0.8 mV, against 0.2 mV in the sample phase (``common_mode`` bench
+  with one gate shifted, schematic). Doubling Cc and Cr in cmfb2 and cmfb3 and using two sense units a side in
+  ota2 and ota3 brought the hold-phase sigma of stage 3 from 6.0 to 4.0 mV. In scratch runs, four sense units a
+  side with Cc of 225 fF in cmfb1 and cmfb2 and 150 fF in cmfb3 brought the worst of 30 samples to 8.8 mV, but
+  cut the stage-3 phase margin at ff_cold to 60.3 degrees and raised the ff_cold residue to 3.21 mV. Four sense
+  units a side with the present Cc still cut that margin to 61.1 degrees, so neither was kept.
+  The hold-phase error needs common-mode loop gain in hold, which the switched-capacitor loop alone does not
+  give.
+- **Sense units of one wide device.** Sense units drawn as one 10 um device in place of four 2.5 um units moved
+  cmc by 18 mV, for the same width-dependent threshold as in the mirror entry above. They are units of the
+  driver width, multiplied with ``mult`` and ``m``.
+
 Comparator
 ----------
 
@@ -108,3 +144,9 @@ Benches
   comparator only holds its state, and the operating point found the keeper half way between the rails, which left
   stage 1's DAC switches half on to both references. The bench now pins stage 1's decisions to D = 0 through
   1 GH, as the loops bench already did, and reads 70.7 degrees at ss_cold again.
+- **Comparators left out of the common-mode bench.** The converter core with its fifteen comparators took 153 s
+  at tt on the common-mode bench's input and cycles, about three times the MDACs alone with each comparator
+  replaced by its input and clock load. The full core reads up to 0.85 mV more in the hold phase of the ota3
+  stages with the first-cut cells and up to 0.66 mV more with the present cells, because the comparators' kick
+  at the end of a hold phase is missing from the short bench. A 1 ns step cap reads the phase ends within
+  0.07 mV of a 0.5 ns cap.

@@ -68,6 +68,86 @@ residue: during the sample phase the output short leaves about 0.25 V between th
 its gate-drain capacitance carries that into the sampled charge. Neutralising devices across the input pair
 reduce it.
 
+Output common mode
+------------------
+
+The specification holds every amplifier output within 10 mV of 0.9 V from the 10th clock cycle. Each CMFB
+refreshes Cr between vcm and vbpref, and vbpref follows the control node cmc, so in the sample phase the output
+common mode settles at vcm less the follower's offset. In the hold phase cmc floats, and any change in the gate
+voltage that the sources need reaches the outputs multiplied by the ratio of all capacitance on cmc to 2Cc.
+
+The ``common_mode`` bench runs the six MDACs from supply and clock start with the input at Vref/3, so every
+stage holds a residue of +-Vref/3, and reads each stage at the end of one sample and one hold phase from the
+10th cycle. Figures are from ``signoff sim signoff/itaro_flip.toml common_mode``, schematic. The first-cut row
+is the same bench on the cells before the follower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - tt, worst of 30 samples
+   * - first cut
+     - 2.97 mV
+     - 4.14 mV
+     - 3.62 mV
+     - 4.04 mV
+     - 20.1 mV (20 samples over 10 mV)
+   * - present
+     - 1.16 mV
+     - 1.49 mV
+     - 3.85 mV
+     - 0.91 mV
+     - 13.1 mV (5 samples over 10 mV)
+
+At the operating point of a stage holding into the next, the output common mode sits 2.3 to 2.5 mV above
+0.9 V with the first-cut cells and within 0.1 mV of it with the follower, at tt (scratch bench, schematic). The
+followers and the larger sense units of ota2 and ota3 add 0.32 mA to the supply current of one ota1, one ota2
+and two ota3 at that operating point, so about 0.5 mA (0.9 mW) over the six amplifiers; the converter's power
+figure has not been rerun.
+
+The sigma over the 30 samples splits by phase as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier
+     - First cut, sample
+     - First cut, hold
+     - Present, sample
+     - Present, hold
+   * - ota1 (stage 1)
+     - 3.3 mV
+     - 3.7 mV
+     - 1.5 mV
+     - 3.3 mV
+   * - ota2 (stage 2)
+     - 4.5 mV
+     - 8.2 mV
+     - 1.5 mV
+     - 2.9 mV
+   * - ota3 (stages 3 to 6)
+     - 3.7 to 5.3 mV
+     - 4.8 to 6.3 mV
+     - 1.6 to 2.0 mV
+     - 3.8 to 5.1 mV
+
+The terms come from the same bench with one gate shifted by 1 mV at a time, times the kit's threshold sigma
+of that device. In the first cut the sense units (3.0 mV sigma each in ota2 and ota3, moving the output by 0.2 to
+1.3 mV per mV) and the replica diode (2.7 mV, 1 mV per mV) were the largest, then the drivers and the sources.
+With the follower, the replica diode and the sources no longer count. The sample phase is set by the follower
+(1.1 mV for its input pair, 0.3 mV for its bleeds, 0.2 mV for its mirror), and the hold phase mainly by the
+sense units against the drivers (about 2.3 mV in stage 3), through the floating cmc. The later stages add the
+effect of earlier offsets on their residues.
+
+The bench leaves the comparators out. The converter core with them reads up to 0.9 mV more in the ota3 hold
+phases at tt (one run, schematic), so the figures above are low by that much. The converter bench, which also
+carries a signal, read 5.1, 5.9, 7.0 and 6.0 mV at tt, ss_hot, ss_cold and ff_cold with the first-cut cells
+(CI run of ``signoff run``) and has not been run with the present cells.
+
 Switch headroom at 1.71 V and -40 C
 -----------------------------------
 

@@ -1,13 +1,13 @@
 .subckt cmfb2 outp outn cmc vbpref vcm ps psb ph phb vdd vss
 
 * SENSE
-Xsense1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-Xsense2 outn cmc sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
+Xsense1 outp cmc sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF
+Xsense2 outn cmc sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * REFRESH
 * Cr is 1.5 Cc. It sits on the outputs only in the sample phase, and a start-up error falls by 2.5x a cycle.
-Xrefresh1 ra1 rb1 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35 $ 113 fF
-Xrefresh2 ra2 rb2 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+Xrefresh1 ra1 rb1 sky130_fd_pr__cap_mim_m3_1 w=10.46 l=10.46 $ 225 fF
+Xrefresh2 ra2 rb2 sky130_fd_pr__cap_mim_m3_1 w=10.46 l=10.46
 
 * CHARGE IN HOLD
 * Mid-rail levels sit in the ss_cold dead band, but Cr has a whole phase: 2 um settles it to 1e-4.

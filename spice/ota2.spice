@@ -16,10 +16,10 @@ Xload1 d1 vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.
 Xload2 d2 vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=3 m=3
 
 * FIRST STAGE COMMON MODE
-Xsense1 vbpref d1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xsense2 vbpref d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xsensed vbpref vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 mult=2 m=2 $ same trim as ota1
-Xmirror vg vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78 mult=2 m=2
+Xsense1 vsense d1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2 $ two units for matching to the drivers
+Xsense2 vsense d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
+Xsensed vsense vsense vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4 $ twice Xmirror
+Xmirror vg vsense vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
 Xgate vg vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
 
 * SECOND STAGE
@@ -33,4 +33,15 @@ Xzero1 d1 vdd z1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 p
 Xzero2 d2 vdd z2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 $ 0.23 pF
 Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+
+* REFRESH LEVEL
+* vbpref follows cmc, so Cr is refreshed to the level that the sources need rather than to a replica's. The
+* matched bleeds pull vbpref down at start-up, when cmc starts high and Xfolin is off; without them the refresh
+* pumped vbpref above the range of the NMOS refresh switch and the outputs stayed near ground.
+Xfolin fd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xfolout vbpref vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xfolmir1 fd fd vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xfolmir2 vbpref fd vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xfolbleed1 fd vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xfolbleed2 vbpref vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends

@@ -94,6 +94,12 @@ Amplifiers, common-mode feedback and bias
   units a side with the present Cc still cut that margin to 61.1 degrees, so neither was kept.
   The hold-phase error needs common-mode loop gain in hold, which the switched-capacitor loop alone does not
   give.
+- **Integrating common-mode amplifiers.** Two scratch versions with gain in the loop were tried and dropped. A
+  PMOS-input amplifier driving the source gates from a separate sense node needed Miller capacitors to the
+  outputs, reached only 22 to 38 degrees of common-mode margin at 15 MHz (tt), and with its speed lowered for
+  margin left a slow tail after each phase edge, 5.9 mV at the phase ends. An amplifier holding cmc at vbpref
+  through a quarter of the sources worked at the operating point (within 0.4 mV) but, with the 1.25 uA that
+  the tail headroom at ss_cold allows, its output slewed from 1.35 V for eight cycles after start-up.
 - **Sense units of one wide device.** Sense units drawn as one 10 um device in place of four 2.5 um units moved
   cmc by 18 mV, for the same width-dependent threshold as in the mirror entry above. They are units of the
   driver width, multiplied with ``mult`` and ``m``.

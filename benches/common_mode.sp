@@ -12,7 +12,7 @@ ITARO-FLIP amplifier output common mode from supply and clock start, six MDACs h
 xcaps xp xn bap bbp bfp ban bbn bfn caps1
 xsw vinp vinn bap bbp bfp ban bbn bfn xp xn voutp voutn refp refn vcmi ps psb pse ph phb
 + ahi ahib alo alob bhi bhib blo blob vdd vss switches1
-xota xn xp voutp voutn cmc vbpref ib vdd vss ota1
+xota xn xp voutp voutn cmc vbpref ib ps vdd vss ota1
 xcmfb voutp voutn cmc vbpref vcm ps psb ph phb vdd vss cmfb1
 cwxp xp vss 4f
 cwxn xn vss 4f
@@ -31,7 +31,7 @@ ccmpn vinn vss 70f
 xcaps xp xn bap bbp bfp ban bbn bfn caps2
 xsw vinp vinn bap bbp bfp ban bbn bfn xp xn voutp voutn refp refn vcmi ps psb pse ph phb
 + ahi ahib alo alob bhi bhib blo blob vdd vss switches2
-xota xn xp voutp voutn cmc vbpref ib vdd vss ota2
+xota xn xp voutp voutn cmc vbpref ib ps vdd vss ota2
 xcmfb voutp voutn cmc vbpref vcm ps psb ph phb vdd vss cmfb2
 cwxp xp vss 3f
 cwxn xn vss 3f
@@ -50,7 +50,7 @@ ccmpn vinn vss 70f
 xcaps xp xn bap bbp bfp ban bbn bfn caps3
 xsw vinp vinn bap bbp bfp ban bbn bfn xp xn voutp voutn refp refn vcmi ps psb pse ph phb
 + ahi ahib alo alob bhi bhib blo blob vdd vss switches3
-xota xn xp voutp voutn cmc vbpref ib vdd vss ota3
+xota xn xp voutp voutn cmc vbpref ib ps vdd vss ota3
 xcmfb voutp voutn cmc vbpref vcm ps psb ph phb vdd vss cmfb3
 cwxp xp vss 2f
 cwxn xn vss 2f

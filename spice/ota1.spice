@@ -1,4 +1,4 @@
-.subckt ota1 inp inn outp outn cmc vbpref ib vdd vss
+.subckt ota1 inp inn outp outn cmc vbpref ib ps vdd vss
 
 * BIAS
 Xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from bias_gen
@@ -24,6 +24,11 @@ Xsense2 vsense d2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 Xsensed vsense vsense vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 Xmirror vg vsense vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4
 Xgate vg vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 $ 40 uA, two thirds of one load
+
+* FIRST-STAGE SHORT
+* The output short alone leaves d1 and d2 apart by the pair's and loads' mismatch while sampling, and the
+* common-mode sense then reads that split as a common-mode error. Shorting them in the sample phase cuts it.
+Xdshort d1 ps d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND STAGE
 Xdrv1 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18 $ 360 uA for PM and the rising slew

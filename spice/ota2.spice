@@ -1,4 +1,4 @@
-.subckt ota2 inp inn outp outn cmc vbpref ib vdd vss
+.subckt ota2 inp inn outp outn cmc vbpref ib ps vdd vss
 
 * BIAS
 Xbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA from bias_gen
@@ -22,6 +22,11 @@ Xsensed vsense vsense vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 
 Xmirror vg vsense vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2
 Xgate vg vg vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=2 m=2
 
+* FIRST-STAGE SHORT
+* The output short alone leaves d1 and d2 apart by the pair's and loads' mismatch while sampling, and the
+* common-mode sense then reads that split as a common-mode error. Shorting them in the sample phase cuts it.
+Xdshort d1 ps d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * SECOND STAGE
 Xdrv1 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=18 m=18 $ 180 uA
 Xdrv2 outn d2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=18 m=18
@@ -31,8 +36,8 @@ Xsrc2 outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 * COMPENSATION
 Xzero1 d1 vdd z1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wider than the 1/gm2 scaling, for PM at ss_cold
 Xzero2 d2 vdd z2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6 $ 0.23 pF
-Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 $ 0.28 pF, PM back above 60 deg with the comparator load of stage 3
+Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 
 * REFRESH LEVEL
 * vbpref follows cmc, so Cr is refreshed to the level that the sources need rather than to a replica's. The

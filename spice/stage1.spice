@@ -4,7 +4,7 @@
 xcaps xp xn bap bbp bfp ban bbn bfn caps1
 xsw vinp vinn bap bbp bfp ban bbn bfn xp xn voutp voutn refp refn vcmi ps psb pse ph phb
 + ahi ahib alo alob bhi bhib blo blob vdd vss switches1
-xota xn xp voutp voutn cmc vbpref ib vdd vss ota1
+xota xn xp voutp voutn cmc vbpref ib ps vdd vss ota1
 xcmfb voutp voutn cmc vbpref vcm ps psb ph phb vdd vss cmfb1
 
 * SUB-ADC AND DECODE

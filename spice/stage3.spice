@@ -4,7 +4,7 @@
 xcaps xp xn bap bbp bfp ban bbn bfn caps3
 xsw vinp vinn bap bbp bfp ban bbn bfn xp xn voutp voutn refp refn vcmi ps psb pse ph phb
 + ahi ahib alo alob bhi bhib blo blob vdd vss switches3
-xota xn xp voutp voutn cmc vbpref ib vdd vss ota3
+xota xn xp voutp voutn cmc vbpref ib ps vdd vss ota3
 xcmfb voutp voutn cmc vbpref vcm ps psb ph phb vdd vss cmfb3
 
 * SUB-ADC AND DECODE

@@ -21,7 +21,7 @@ adc: setup rtl
 
 # Each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
 crossed: setup rtl
-	$(PYTHON) tools/crossed.py
+	$(PYTHON) tools/crossed.py --jobs $(or $(JOBS),4)
 
 test: setup rtl
 	$(PYTHON) -m pytest

@@ -43,6 +43,17 @@ vib4 vdd ib4 0
 vib5 vdd ib5 0
 vib6 vdd ib6 0
 
+* REST OF THE CONVERTER'S CLOCK LOAD
+* Stages 3 to 6, the flash and the clock wiring, lumped, so the phases keep the converter's edges.
+cp1 p1 0 680f
+cp1b p1b 0 446f
+cp1e p1e 0 107f
+cp2 p2 0 682f
+cp2b p2b 0 446f
+cp2e p2e 0 85f
+cl1 l1 0 172f
+cl2 l2 0 114f
+
 .save v(p1e) v(p2) v(p2e) v(half) v(inp) v(inn) v(inp_s) v(inn_s) v(r1p) v(r1n) v(refp_s) v(refn_s) v(b1h) v(b1l)
 + v(vdd)
 .option reltol=1e-4

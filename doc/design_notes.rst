@@ -131,6 +131,18 @@ Amplifiers, common-mode feedback and bias
   margin left a slow tail after each phase edge, 5.9 mV at the phase ends. An amplifier holding cmc at vbpref
   through a quarter of the sources worked at the operating point (within 0.4 mV) but, with the 1.25 uA that
   the tail headroom at ss_cold allows, its output slewed from 1.35 V for eight cycles after start-up.
+- **First-stage short while sampling.** With the sense units and the follower in place, the hold-phase common
+  mode still carried the mismatch of the sense units and drivers, weighted by the split that the output short
+  leaves between the first-stage outputs. A small NMOS switch on ps now shorts d1 and d2 while the stage samples,
+  so the split, and with it the difference between the cmc that the sample and hold phases need, is near zero
+  when the hold phase starts. The ``common_mode`` bench's worst of 30 samples at tt went from 13.1 mV to 3.6 mV.
+  The nominal figure at ss_cold rose from 3.9 to 5.1 mV, because at -40 C the short's on-resistance leaves the
+  follower's offset to set the level alone.
+- **Later-stage margin with the new comparator load.** The top-plate sampled comparators load stages 2 to 6 more
+  than the first ones did, and with the first-stage short the ``loops`` bench read 60.8 degrees for stages 3 to 5
+  at ff_cold, 0.8 degree above the limit. The Miller capacitors of ota2 (0.23 to 0.28 pF) and ota3 (0.17 to 0.22 pF) were raised; the
+  bench now reads 72.1 degrees at tt and 68.2 degrees at ff_cold (stage 2 the lowest), and the common-mode margin
+  at least 84 degrees. The residue bench reads 0.69 mV at tt and 0.72 mV at ff_cold with these cells.
 - **Sense units of one wide device.** Sense units drawn as one 10 um device in place of four 2.5 um units moved
   cmc by 18 mV, for the same width-dependent threshold as in the mirror entry above. They are units of the
   driver width, multiplied with ``mult`` and ``m``.

@@ -38,7 +38,8 @@ the finding now; where that part is not built yet, the row says so and the item 
      - Switch sizes come from a Ron sweep over 0.45 to 1.35 V at ss_cold; input and flip switches have Ron <=
        1 kohm at the weak point. Comparator input networks are scaled copies of the MDAC network. D = 0 uses split
        Cs halves.
-     - ``switches`` (rows switch_ron and tracking_spread) at every corner, and ``adc`` at ss_cold (row sndr), in CI.
+     - ``switches`` (rows switch_time_constant and tracking_spread) at every corner, and ``adc`` at ss_cold (row
+       sndr), in CI; ``adc_nyquist`` at ss_cold outside CI.
    * - R4
      - With vcmi at 0.45 V the PMOS input pair left its tail 0.03 to 0.14 V of VSD at ss_cold.
      - moderate
@@ -69,8 +70,9 @@ the finding now; where that part is not built yet, the row says so and the item 
      - The flash has no redundancy; with +-200 mV threshold errors the long record reads 42.3 dB.
      - minor
      - Flash thresholds within +-50 mV.
-     - The flash uses the comparator cell, whose threshold and offset ``comparator_offset`` measures. The model bench
-       with each sample's flash thresholds is not built yet (pending).
+     - ``flash_thresholds`` measures the three thresholds behind stage 6 under 30 mismatch samples at tt (row
+       flash_threshold, 50 mV) in CI. The model bench with each sample's flash thresholds is not built yet
+       (pending).
    * - R9
      - The stage-1 kT/C figure at 105 C was the 27 C value.
      - minor
@@ -88,3 +90,53 @@ the finding now; where that part is not built yet, the row says so and the item 
      - Each block gets a distribution current and its own diode; every bias node settles within 1 % three cycles
        after vdd reaches 90 %.
      - ``adc`` starts supply, references, bias and clock from zero (``cm_error_mv``, row cm_startup).
+
+The first cut was reviewed in the same way, by reading its netlists and benches and the waveforms of a CI run,
+with one residue run at tight tolerances. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Every comparator kept its track switches closed until the latch decided, 0.3 to 0.8 ns after the main phase
+       fell, when the residue it read had already jumped by about 30 % and the stage-1 input pins carried up to
+       79 mV of kick.
+     - serious
+     - The comparator samples on its top plates and opens them on the early phase, so it decides on the charge
+       held at the end of the preceding hold phase (see the comparator notes in ``doc/design_notes.rst``).
+     - ``comparator_offset`` holds a comparator of stage 1 behind the real input network, clocks and clock loads
+       (row comparator_offset, 30 samples at tt); ``flash_thresholds`` measures the flash behind stage 6 (row
+       flash_threshold); both in CI.
+   * - R13
+     - The residue row passed at ff_cold by 0.03 mV at reltol 1e-3 and a 0.5 ns step cap; at reltol 1e-4 and a
+       0.1 ns cap the same bench read 3.25 mV.
+     - serious
+     - The residue bench runs at reltol 1e-4 with a 0.1 ns step cap, and was checked once against reltol 1e-5 and a
+       0.05 ns cap (within 0.002 mV).
+     - ``residue`` (row residue) at every corner in CI.
+   * - R14
+     - The residue bench took its ideal from the input pins, where the converter's own kick added 0.4 to 0.7 mV
+       that the gain of two doubled.
+     - serious
+     - The ideal comes from the driven input and references; the kick at the pins is printed as ``kick_mv``.
+     - ``residue`` in CI prints ``error_mv`` and ``kick_mv`` at every corner.
+   * - R15
+     - Each OTA's output common mode rested on an open-loop replica bias, about 2.8 to 4 mV sigma under mismatch on
+       top of a nominal 5 to 7 mV.
+     - moderate
+     - vbpref follows cmc inside each OTA, so the refresh level is the one the sources need, and a switch shorts
+       the first-stage outputs while sampling.
+     - ``common_mode`` under 30 mismatch samples at tt (row cm_mismatch, 10 mV) in CI; ``adc`` prints
+       ``cm_error_mv`` at every corner (row cm_startup).
+   * - R16
+     - switch_ron counted the 90 um half-capacitor switches at half their resistance (1.72 kohm printed as
+       0.86 kohm at ss_cold).
+     - moderate
+     - The row is now the worst on-resistance times the capacitance that each switch drives.
+     - ``switches`` prints ``ron_max_ohm`` and ``tau_max_ps`` (row switch_time_constant, 200 ps) in CI.

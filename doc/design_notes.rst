@@ -262,3 +262,9 @@ Benches
   stages with the first-cut cells and up to 0.66 mV more with the present cells, because the comparators' kick
   at the end of a hold phase is missing from the short bench. A 1 ns step cap reads the phase ends within
   0.07 mV of a 0.5 ns cap.
+- **Residue bench without the rest of the clock load.** The residue bench drove only stages 1 and 2 from
+  clock_gen, so its phases had faster edges than in the converter, where stages 3 to 6, the flash and the trunk
+  wiring load them. The rest of that load (0.68 pF on p1 and p2, 0.45 pF on their complements, 0.11 and 0.09 pF
+  on the early phases, 0.17 and 0.11 pF on the latch clocks) is now lumped on the phases, as in
+  ``comparator_offset``. With it the bench reads 0.67 mV at tt and 0.66 mV at ff_cold, against 0.69 and 0.72 mV
+  without, and the kick at the pins 0.22 and 0.37 mV against 0.38 and 0.63 mV (``signoff sim``, schematic).

@@ -152,15 +152,44 @@ Switch headroom at 1.71 V and -40 C
 -----------------------------------
 
 At ss_cold the transmission gates of nfet_01v8_lvt and pfet_01v8 have a weak point near 1.02 V, where Ron W reaches
-155 kohm um against 1.1 kohm um at 0.5 V (Ron sweep of a 100 um gate, scratch bench, schematic). Sized from that
-sweep, the stage-1 input and flip switches give at most 860 ohm over their node range at ss_cold and 42 to 67 ohm
-at the other corners (``switches`` bench, row switch_ron). Their tracking delay spreads by 34 ps over 0.5 to 1.3 V
-at tt and 42 ps at ss_hot, but by 557 ps at ss_cold, where the dead band sits. A worst-case bound puts the
-tracking error power at (pi f A_d Delta tau)^2 / 2, which keeps it inside 1.5e-6 V^2 at 7.5 MHz for a spread up to
-50 ps. The real delay curve is narrow, so the error is smaller than the bound: a delay-table estimate gives
-1.1e-6 V^2 at 4.45 MHz and 3.2e-6 V^2 at 7.5 MHz at ss_cold (a scratch calculation on the ``switches`` delay
-table, not a converter run). The 64-point row at ss_cold has 8.4e-6 V^2 to spend, so the converter run at ss_cold
-is the judge; the spread row stays open there.
+155 kohm um against 1.1 kohm um at 0.5 V (Ron sweep of a 100 um gate, scratch bench, schematic). Most of that dead
+band is body effect, so each side's stage-1 input devices sit in wells of their own (the NMOS in an isolated
+p-well) that follow the input while it is tracked, and the PMOS is twice the NMOS width. The ``switches`` bench
+reads the following over 0.45 to 1.35 V (``signoff sim``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - worst on-resistance, input and flip switches
+     -
+     - 56 ohm
+     - 67 ohm
+     - 858 ohm
+     - 42 ohm
+   * - worst Ron times the capacitance it charges
+     - 200 ps
+     - 11 ps
+     - 13 ps
+     - 172 ps
+     - 8 ps
+   * - tracking delay spread, 0.5 to 1.3 V
+     - 50 ps
+     - 9.8 ps
+     - 10.6 ps
+     - 44.5 ps
+     - 8.1 ps
+
+The worst on-resistance is the Cf switch (200 fF), so 858 ohm at the weak point is a 172 ps time constant, far
+inside the 31 ns hold window. A worst-case bound puts the tracking error power at (pi f A_d Delta tau)^2 / 2,
+which keeps it inside 1.5e-6 V^2 at 7.5 MHz for a spread up to 50 ps. The converter with its input near Nyquist
+(``adc_nyquist``, bin 31 of 64 at ss_cold, outside CI) read 49.60 dB with these switches, against 45.76 dB with
+the first-cut switches (see the tracking-spread attempts in ``doc/design_notes.rst``).
 
 Comparator thresholds against redundancy
 ----------------------------------------

@@ -102,6 +102,51 @@ proc mos {name device w l nf cx cy} {
         ring [expr {$ry - 0.085}] well_top [expr {$cy + $ry + 0.265}] well_bottom [expr {$cy - $ry - 0.265}]]
 }
 
+# A MIM cap whose m3 plate has its lower left corner at x0 y0. Its bottom plate reaches metal4 in a strip
+# on the right, or on the left when flipped.
+proc mim {name w l x0 y0 flip} {
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w $w
+    dict set p l $l
+    box ${x0}um ${y0}um ${x0}um ${y0}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    set right [expr {$x0 + $w + 1.86}]
+    set capm [expr {$flip ? $x0 + 1.66 : $x0 + 0.2}]
+    return [dict create left $x0 right $right bottom $y0 top [expr {$y0 + $l + 0.4}] \
+        capm_left $capm capm_right [expr {$capm + $w}] capm_bottom [expr {$y0 + 0.2}] capm_top [expr {$y0 + 0.2 + $l}]]
+}
+
+# Strip k of a single-finger device carried sideways on metal2 past the ring, then on metal3 to a track at y
+proc exit_strip {device k y} {
+    set x [lindex [dict get $device strips] $k]
+    set cy [dict get $device cy]
+    if {$k == 0} {
+        set out [expr {[dict get $device left] - 0.46}]
+    } else {
+        set out [expr {[dict get $device right] + 0.46}]
+    }
+    via1 $x $cy
+    hwire metal2 $cy [expr {$x + ($k == 0 ? 0.13 : -0.13)}] $out 0.32
+    riser $out $cy $y
+    return $out
+}
+
+# Both ring sides carried on metal1 to a metal2 track at y, outside the ring
+proc ring_ext {device y} {
+    set cy [dict get $device cy]
+    set edge [expr {$y > $cy ? $cy + [dict get $device ring] - 0.1 : $cy - [dict get $device ring] + 0.1}]
+    foreach x [list [dict get $device left] [dict get $device right]] {
+        vwire metal1 $x $edge $y 0.23
+        via1 $x $y
+    }
+    return [list [dict get $device left] [dict get $device right]]
+}
+
 # Via1 on every strip whose net is given, onto a metal2 track at y. Returns the span of the vias.
 proc strips_to {device nets net y} {
     set xs {}

@@ -222,7 +222,7 @@ proc finish_cell {name} {
     puts "$name: $count Magic DRC errors"
     if {$count > 0} {
         foreach {why boxes} [drc listall why] {
-            puts "  $why: [llength $boxes] at [lrange [lindex $boxes 0] 0 3]"
+            puts "  $why: [llength $boxes] at [lrange $boxes 0 3]"
         }
     }
     catch {cellname delete (UNNAMED)}

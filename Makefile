@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/rtl/correction_cosim.vvp
 
-.PHONY: all setup rtl adc crossed test clean
+.PHONY: all setup rtl layout layout-plot adc crossed test clean
 
 all: rtl
 
@@ -16,6 +17,23 @@ $(COSIM): rtl/correction.sv tb/correction_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ tb/correction_cosim.sv rtl/correction.sv
 
+# The stage-1 core, drawn by Magic from the kit's generators into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := ota1 cmfb1 caps1 switches1 comparator dac_logic
+
+layout: build/layout/stage1.mag
+
+build/layout/stage1.mag: $(wildcard layout/*.tcl)
+	rm -rf build/layout
+	for block in $(BLOCKS) stage1; do \
+		$(MAGIC) layout/$$block.tcl < /dev/null > build/$$block.magic.log 2>&1; \
+		grep -E "DRC errors|rror" build/$$block.magic.log; \
+		test -f build/layout/$$block.mag || { echo "layout/$$block.tcl wrote no build/layout/$$block.mag"; exit 1; }; \
+	done
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/stage1.gds doc/stage1_layout.png
+
 adc: setup rtl
 	signoff sim signoff/itaro_flip.toml adc --corner tt | grep -E "sndr_db|sfdr_db|power_mw|cm_error_mv|^adc"
 
@@ -23,7 +41,7 @@ adc: setup rtl
 crossed: setup rtl
 	$(PYTHON) tools/crossed.py
 
-test: setup rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"

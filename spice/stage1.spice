@@ -12,15 +12,4 @@ xcmph vinp vinn vcm vcm refp refn pse lat qh qhb vdd vss comparator
 xcmpl vinp vinn vcm vcm refn refp pse lat ql qlb vdd vss comparator
 xdac qh qhb ql qlb ph ahi ahib alo alob bhi bhib blo blob vdd vss dac_logic
 
-* WIRE ESTIMATES
-cwxp xp vss 4f
-cwxn xn vss 4f
-cwinp vinp vss 25f
-cwinn vinn vss 25f
-cwoutp voutp vss 30f
-cwoutn voutn vss 30f
-cwbfp bfp vss 6f
-cwbfn bfn vss 6f
-cwqh qh vss 10f
-cwql ql vss 10f
 .ends stage1

@@ -145,7 +145,7 @@ proc caps1 {} {
     dict for {net y} $bars {
         set xs [lsort -real [dict get $spans $net]]
         hwire metal4 $y [expr {[lindex $xs 0] - 0.7}] [expr {[lindex $xs end] + 0.7}] 1.4
-        set x [expr {$net eq "xp" ? -2.0 : 2.0}]
+        set x [expr {$net eq "xp" ? 2.0 : -2.0}]
         via3 $x $y
         vwire metal3 $x $y $bottom
         pin $net metal3 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] [expr {$bottom + 0.5}]

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # PLACEMENT
-# Ports of a block, read from the labels of its .mag file: name -> {layer x1 y1 x2 y2} in um
+# Ports of a block, read from the labels of its .mag file: name -> list of {layer x1 y1 x2 y2} in um
 proc ports_of {cell} {
     set scale 0.01
     set ports [dict create]
@@ -16,7 +16,7 @@ proc ports_of {cell} {
             foreach value $coords {
                 lappend rect [expr {$value * $scale}]
             }
-            dict set ports [lindex $line end] [list [lindex $line 1] {*}$rect]
+            dict lappend ports [lindex $line end] [list [lindex $line 1] {*}$rect]
         }
     }
     close $file
@@ -36,11 +36,12 @@ proc place {cell name orient x y} {
     dict set placed $name [list [ports_of $cell] $orient $x $y]
 }
 
-# Centre of a placed block's port: x y
-proc at {name port} {
+# Centre of a placed block's port: x y. A port drawn twice is picked by its own height, low or high.
+proc at {name port {pick low}} {
     global placed
     lassign [dict get $placed $name] ports orient x0 y0
-    lassign [dict get $ports $port] layer x1 y1 x2 y2
+    set pieces [lsort -real -index 2 [dict get $ports $port]]
+    lassign [expr {$pick eq "low" ? [lindex $pieces 0] : [lindex $pieces end]}] layer x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
     set y [expr {($y1 + $y2) / 2.0}]
     switch $orient {
@@ -52,8 +53,8 @@ proc at {name port} {
 
 # ROUTING
 # A metal3 port on a block's edge carried straight to a metal2 track at y
-proc drop {name port y} {
-    lassign [at $name $port] x edge
+proc drop {name port y {pick low}} {
+    lassign [at $name $port $pick] x edge
     vwire metal3 $x $edge $y
     via2 $x $y
     return $x
@@ -158,7 +159,7 @@ proc stage1 {} {
         dict lappend spans $net [drop switches1 $net [dict get $channel $net]]
     }
     foreach net {bap ban bfp bfn xp xn bbp bbn} {
-        dict lappend spans $net [drop caps1 $net [dict get $channel $net]]
+        dict lappend spans $net [drop caps1 $net [dict get $channel $net] high]
     }
     dict lappend spans outp [dict get $left outp]
     dict lappend spans outn [dict get $right outn]

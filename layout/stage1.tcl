@@ -86,6 +86,7 @@ proc port_label {name x y {layer metal2}} {
 proc stage1 {} {
     global placed
     set placed [dict create]
+    set spans_q [dict create]
     start_cell stage1
 
     # FLOOR PLAN
@@ -98,10 +99,12 @@ proc stage1 {} {
     place caps1 caps1 v 0 139
     place ota1 ota1 v 0 179
     place cmfb1 cmfb1 v 0 249.5
+    place dac_logic dac_logic n -66.6 82
 
     # TRUNKS
-    set left [dict create outp -39.3 vss -40.1 ps -40.9 psb -41.7 ph -42.5 phb -43.3 vcm -44.1 pse -44.9]
-    set right [dict create outn 39.3 vdd 40.1]
+    set left [dict create outp -39.3 vss -40.1 ps -40.9 psb -41.7 ph -42.5 phb -43.3 vcm -44.1 pse -44.9 \
+        alo -45.7 blo -46.5 ahib -47.3 bhib -48.1]
+    set right [dict create outn 39.3 vdd 40.1 ahi 45.7 bhi 46.5 alob 47.3 blob 48.1]
     set heights [dict create]
 
     # BOTTOM CHANNEL
@@ -146,11 +149,53 @@ proc stage1 {} {
         dict lappend spans $net [dict get $left $net]
     }
     dict lappend heights vdd [dict get $bottom vdd]
-    dict lappend spans vdd [dict get $right vdd]
+    dict lappend spans vdd [dict get $right vdd] -49.3
+    dict lappend spans vss -87.7
     dict for {net y} $bottom {
         track $y [dict get $spans $net]
         port_label $net [tcl::mathfunc::min {*}[dict get $spans $net]] $y
     }
+
+    # DECISIONS
+    # The upper comparator's decisions reach the decoder in the channel between them, the lower one's over the
+    # switches on metal4, which the switches do not use.
+    set channel [dict create qh 79.5 qhb 80.5]
+    foreach {name port net} {cmph q qh cmph qb qhb dac_logic qh qh dac_logic qhb qhb} {
+        dict lappend spans_q $net [drop $name $port [dict get $channel $net]]
+    }
+    dict for {net xs} $spans_q {
+        track [dict get $channel $net] $xs
+    }
+    port_label qh [lindex [dict get $spans_q qh] 0] [dict get $channel qh]
+    foreach {port net y} {q ql 77.5 qb qlb 78.5} {
+        lassign [at cmpl $port] x1 edge
+        vwire metal3 $x1 $edge $y
+        via3 $x1 $y
+        lassign [at dac_logic $net] x2 top
+        hwire metal4 $y $x1 $x2 0.4
+        via3 $x2 $y
+        vwire metal3 $x2 $y $top
+    }
+    lassign [at dac_logic ql] x y
+    port_label ql $x [expr {$y - 1.0}] metal3
+
+    # DECODER OUTPUTS AND SUPPLIES
+    # Each switch half's DAC controls run above the decoder to a trunk beside that half. The right half's pass
+    # under the cap array above the two metal2 tracks that join its Cf units.
+    set channel [dict create alo 99.0 blo 99.7 ahib 100.4 bhib 101.1 ph 101.8 ahi 102.6 bhi 103.3 alob 104.0 \
+        blob 104.7]
+    foreach net {ahi bhi alob blob alo blo ahib bhib} {
+        set x [drop dac_logic $net [dict get $channel $net] high]
+        set trunk [expr {[dict exists $left $net] ? [dict get $left $net] : [dict get $right $net]}]
+        track [dict get $channel $net] [list $x $trunk]
+        dict lappend heights $net [dict get $channel $net] [side switches1 $net $trunk]
+    }
+    set y [side dac_logic ph -81.5]
+    trunk -81.5 [list $y [dict get $channel ph]]
+    track [dict get $channel ph] [list -81.5 [dict get $left ph]]
+    dict lappend heights ph [dict get $channel ph]
+    trunk -87.7 [list [side dac_logic vss -87.7] [dict get $bottom vss]]
+    trunk -49.3 [list [side dac_logic vdd -49.3] [dict get $bottom vdd]]
 
     # SWITCHES TO CAPS
     set channel [dict create bap 90.2 ban 90.2 bfp 90.9 bfn 90.9 xp 91.6 xn 91.6 outp 92.3 outn 92.3 bbp 93.0 bbn 93.7]

@@ -198,6 +198,75 @@ Comparator
   comparators' bottom plates pull them towards vss, and printed 202.2 mV for a 197.9 mV threshold. The bench
   reads the pins in the middle of p1.
 
+Stage-1 layout
+--------------
+
+The first-stage core is drawn in Magic from the kit's device generators, one script a block in ``layout/``,
+and ``layout/stage1.tcl`` places the blocks and wires them through channels and side trunks (``make layout``).
+The drawn stage 1 is 174.2 by 249.0 um, with 43,371 um2 of drawn area (``stage1.area_um2``), and Magic extracts
+3,535 fF of wiring capacitance in it (``stage1.wiring_fF``). ``signoff run signoff/stage1.toml`` passes DRC (Magic
+and the kit's KLayout deck), LVS, the planted label fault and the ``pm_first_stage`` row, which reads 78.2, 82.7,
+79.2 and 72.3 degrees at tt, ss_hot, ss_cold and ff_cold on the extracted netlist.
+
+Notes on the drawing:
+
+- The caps1 array is six by four units with a ring of 16 dummies, whose plates are joined and tied to vss.
+  Every group of each side has its centroid at the array's centre, so the xp and xn wiring inside the array
+  can't be exact mirror images; their collecting bars lie 2.2 um apart. From the array to the OTA the summing
+  nodes are mirror images.
+- The follower devices of ota1 are drawn in fingers (Xfolin and Xfolout as six of 10 um, Xfolmir as two of 6 um,
+  Xfolbleed as two of 10 um). LVS merges them, but the extracted netlist simulates each finger with the models of
+  its own width, as in the mirror entry above. Each matched pair is drawn alike.
+
+Failures met while drawing, with their cause and fix:
+
+- **Generators placed at the wrong spot.** A drawing procedure named ``snap`` hid Magic's own command, which the
+  kit's generators call, and every device landed away from its box. The procedure was renamed.
+- **New cell drawn over the old one.** A script loaded the cell that the last run had saved and drew on top of
+  it. Each script deletes its cell before loading it.
+- **Via1 on the generators' strips (via.5a, met2.5).** Source and drain strips are 0.23 um of metal1, narrower than
+  a via1. Each via1 carries its own metal1 patch along the strip, and a sideways exit of metal2 covers its via.
+- **Lone gate contacts (met1.6).** The unused gate contacts of single-finger switches are under metal1's minimum
+  area. Both sides get a bar.
+- **d2 split in ota1 (LVS).** The d2 track of the load row stopped short of the riser from the sense device's
+  gate, which left that gate and one load drain on a net of their own. The track reaches the riser.
+- **Via4 on a cap's top plate (Magic).** A via4 over the cap's own contact cut is an overlap between cells that
+  Magic refuses. Each top plate reaches its via4 by a metal4 tab in the gap between rows.
+- **Top plates of Cs on vss (LVS of stage 1).** caps1 brings xp and xn out on both sides, and the top cell read
+  only one port of each name, so the drop toward the switches started at the far side and ran through the array
+  into the dummy ring. A port drawn twice is now chosen by its height.
+- **DAC controls on bfn (LVS of stage 1).** The decoder's controls for the right switch half crossed under the cap
+  array on metal2 at the height of caps1's own metal2 tracks that join the Cf units, and four of them joined bfn.
+  They pass above those tracks.
+
+Figures of the extracted stage 1 at tt, from ``signoff sim signoff/itaro_flip.toml BENCH --corner tt`` (stage 1
+extracted, every other block schematic), against the same benches with ``--schematic``. Both schematic and layout
+now have no estimated wire loads in stage 1. The comparator figures come from ``comparator_offset`` with
+``--samples 0``.
+
+=========================================  ==================  ==================  ==========
+Figure                                     Extracted stage 1   Schematic           Limit
+=========================================  ==================  ==================  ==========
+Residue error, two steps (``residue``)     4.16 and 4.82 mV    0.68 and 0.69 mV    3.2 mV
+Phase margin (``ota1_loop``)               78.2 deg            77.8 deg            60 deg
+Loop unity-gain frequency (``ota1_loop``)  83.3 MHz            102.2 MHz
+Upper comparator threshold, nominal        234.6 mV            198.1 mV
+Its offset from +Vref/4, nominal           34.6 mV             -1.9 mV
+=========================================  ==================  ==================  ==========
+
+- **Residue over its limit on the extracted stage 1.** The summing nodes carry about 60 fF of wiring each (22.7 fF
+  between xp and xn, 19.7 fF to vss, mostly inside caps1), which lowers the loop's bandwidth by a fifth, but the
+  error does not come from that: the residue has settled within 0.02 mV over the last 5 ns. In scratch copies of
+  the extracted deck, removing only the couplings from each summing node to the other side's bottom plates left
+  4.17 and 4.79 mV, and removing every wiring capacitor on xp and xn gave 0.60 and 0.69 mV. Inside the switches1
+  layout the DAC controls ahib and bhib couple 0.59 fF to xp, and alob and blob the same to xn; each decision
+  steps one pair by 1.8 V and puts about 1 fC on one summing node, about 5 mV at the output. The row stands in
+  ``signoff/pending`` until the switch cell keeps its DAC controls away from xp and xn.
+- **Comparator threshold moved by the layout.** The upper comparator's threshold rises by 36 mV on the extracted
+  cell. Its top plates carry 16.3 and 15.4 fF of wiring against 40 fF of drawn capacitors, with 1 fF of cross
+  coupling to the other side's input plate, so the layout of the comparator cell sets this shift. The
+  ``comparator_offset`` row judges the sigma over 30 samples, which was not run here.
+
 Benches
 -------
 

@@ -280,11 +280,27 @@ foreach mir {1 -1} s {p n} {
     drop -15.625 $g $tblo [list $g $tblo]
     set d [sd xrst$s 0 1.0 -11.0]
     set v [sd xrst$s 1 -1.0 -11.65]
-    set g [gate xrst$s t -10.35]
-    drop -11.0 $d $yn [list $d]
+    set g [gate xrst$s t -9.55]
     drop -11.65 $tvcmi $v [list $tvcmi $v]
-    drop -10.35 $g $tpse [list $g $tpse]
+    drop -9.55 $g $tpse [list $g $tpse]
+
+    # SUMMING NODE
+    # The DAC controls and clocks cross the summing node in the channel, and each decision stepped about 1 fC
+    # onto one side through them. The node crosses on metal4 over a vss plate and is flanked by vss on metal3
+    # from the reset device to the north edge.
+    set ylow [expr {$tph - 1.0}]
+    set yhigh 66.7
+    drop -11.0 $d $ylow [list $d]
+    v3 -11.0 $ylow
+    rect metal4 -11.2 [expr {$ylow - 0.2}] -10.8 [expr {$yhigh + 0.2}]
+    v3 -11.0 $yhigh
+    drop -11.0 $yhigh $yn
     label_port $xs $ixs metal3 -11.17 [expr {$yn - 0.4}] -10.83 $yn n
+    rect metal3 -12.75 [expr {$ylow + 0.5}] -10.19 [expr {$yhigh - 0.5}]
+    foreach x {-11.66 -10.34} {
+        rect metal3 [expr {$x - 0.15}] 50.7 [expr {$x + 0.15}] [expr {$yn - 0.4}]
+    }
+    drop -12.6 $ynb1 [expr {$ylow + 0.5}] [list $ynb1]
     sd xh${s}n 0 0.5 $xpwp
     set src [sd xh${s}n 1 -0.5 -28.5]
     set g [gate xh${s}n t -27.85]
@@ -365,7 +381,7 @@ track $tvcmi -11.65 11.65
 track $trefp -15.625 15.625
 track $tph -$xe 27.85
 track $tphb -$xe 27.85
-track $tpse -$xe 10.35
+track $tpse -$xe 9.55
 foreach {net idx x} {refp 13 1.4 refn 14 -1.4 vcmi 15 0.0} {
     label_port $net $idx metal3 [expr {$x - 0.17}] $ys [expr {$x + 0.17}] [expr {$ys + 0.4}] s
 }

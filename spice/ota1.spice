@@ -46,10 +46,10 @@ Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * vbpref follows cmc, so Cr is refreshed to the level that the sources need rather than to a replica's. The
 * matched bleeds pull vbpref down at start-up, when cmc starts high and Xfolin is off; without them the refresh
 * pumped vbpref above the range of the NMOS refresh switch and the outputs stayed near ground.
-Xfolin fd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xfolout vbpref vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xfolmir1 fd fd vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xfolmir2 vbpref fd vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xfolbleed1 fd vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xfolbleed2 vbpref vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xfolin fd cmc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=6 m=6
+Xfolout vbpref vbpref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=6 m=6
+Xfolmir1 fd fd vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2
+Xfolmir2 vbpref fd vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2
+Xfolbleed1 fd vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
+Xfolbleed2 vbpref vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2
 .ends

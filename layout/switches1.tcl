@@ -285,22 +285,26 @@ foreach mir {1 -1} s {p n} {
     drop -9.55 $g $tpse [list $g $tpse]
 
     # SUMMING NODE
-    # The DAC controls and clocks cross the summing node in the channel, and each decision stepped about 1 fC
-    # onto one side through them. The node crosses on metal4 over a vss plate and is flanked by vss on metal3
-    # from the reset device to the north edge.
+    # The DAC controls and clocks of this half run along the channel across the summing node's path, and a bare
+    # node there takes about 1 fC from each decision. It crosses on metal4 over a vss plate, with vss on metal3
+    # on both sides from the reset device to the north edge.
     set ylow [expr {$tph - 1.0}]
-    set yhigh 66.7
+    set yhigh 66.7 ;# under the decisions that stage1 carries across on metal4
     drop -11.0 $d $ylow [list $d]
     v3 -11.0 $ylow
     rect metal4 -11.2 [expr {$ylow - 0.2}] -10.8 [expr {$yhigh + 0.2}]
     v3 -11.0 $yhigh
     drop -11.0 $yhigh $yn
     label_port $xs $ixs metal3 -11.17 [expr {$yn - 0.4}] -10.83 $yn n
+
+    # vss plate, flanks and their tie to the rail
     rect metal3 -12.75 [expr {$ylow + 0.5}] -10.19 [expr {$yhigh - 0.5}]
     foreach x {-11.66 -10.34} {
         rect metal3 [expr {$x - 0.15}] 50.7 [expr {$x + 0.15}] [expr {$yn - 0.4}]
     }
     drop -12.6 $ynb1 [expr {$ylow + 0.5}] [list $ynb1]
+
+    # p-well return
     sd xh${s}n 0 0.5 $xpwp
     set src [sd xh${s}n 1 -0.5 -28.5]
     set g [gate xh${s}n t -27.85]

@@ -216,9 +216,9 @@ Stage-1 layout
 The first-stage core is drawn in Magic from the kit's device generators, one script a block in ``layout/``,
 and ``layout/stage1.tcl`` places the blocks and wires them through channels and side trunks (``make layout``).
 The drawn stage 1 is 174.2 by 249.0 um, with 43,371 um2 of drawn area (``stage1.area_um2``), and Magic extracts
-3,535 fF of wiring capacitance in it (``stage1.wiring_fF``). ``signoff run signoff/stage1.toml`` passes DRC (Magic
-and the kit's KLayout deck), LVS, the planted label fault and the ``pm_first_stage`` row, which reads 78.2, 82.7,
-79.2 and 72.3 degrees at tt, ss_hot, ss_cold and ff_cold on the extracted netlist.
+3,551 fF of wiring capacitance in it (``stage1.wiring_fF``). ``signoff run signoff/stage1.toml`` passes DRC (Magic
+and the kit's KLayout deck), LVS, the planted label fault and the ``pm_first_stage`` row, which reads 78.2, 82.8,
+79.5 and 72.4 degrees at tt, ss_hot, ss_cold and ff_cold on the extracted netlist.
 
 Notes on the drawing:
 
@@ -227,8 +227,10 @@ Notes on the drawing:
   can't be exact mirror images; their collecting bars lie 2.2 um apart. From the array to the OTA the summing
   nodes are mirror images.
 - The follower devices of ota1 are drawn in fingers (Xfolin and Xfolout as six of 10 um, Xfolmir as two of 6 um,
-  Xfolbleed as two of 10 um). LVS merges them, but the extracted netlist simulates each finger with the models of
-  its own width, as in the mirror entry above. Each matched pair is drawn alike.
+  Xfolbleed as two of 10 um). The extracted netlist simulates each finger with the models of its own width, as in
+  the mirror entry above, so the schematic writes these devices as the same units with ``mult``. Each matched pair
+  is drawn alike. At tt the change moved ``common_mode`` (``--samples 0``) from 1.002 to 1.076 mV and the stage-1
+  common-mode phase margin of ``loops`` from 93.39 to 93.40 degrees, and no other figure of ``loops``.
 
 Failures met while drawing, with their cause and fix:
 
@@ -250,6 +252,53 @@ Failures met while drawing, with their cause and fix:
 - **DAC controls on bfn (LVS of stage 1).** The decoder's controls for the right switch half crossed under the cap
   array on metal2 at the height of caps1's own metal2 tracks that join the Cf units, and four of them joined bfn.
   They pass above those tracks.
+- **Decisions kicking the summing nodes (residue on the extracted stage 1).** The ``residue`` row read 4.16 and
+  4.82 mV at tt on the extracted stage 1 against 0.68 and 0.69 mV on the schematic, although the residue had
+  settled within 0.02 mV over the last 5 ns. In scratch copies of the extracted deck, removing every wiring
+  capacitor on xp and xn gave 0.60 and 0.69 mV. Inside switches1 the summing node rose on metal3 between the two
+  DAC switch columns, beside the gate risers of the refp switches and across the channel tracks of the DAC
+  controls, so ahib and bhib coupled 0.59 fF to xp, and alob and blob the same to xn. When the hold phase starts,
+  either ahib or alob falls by 1.8 V with the lower comparator's decision, and bhib or blob with the upper one's,
+  which put about 1 fC on one summing node, about 5 mV at the output. The node now crosses the channel on metal4
+  over a vss plate, with vss on metal3 on both sides from the reset device to the cell's edge, and the reset
+  gate's riser is moved off its side. Summed over the controls that one decision switches, the difference between
+  the couplings to xp and to xn fell from 0.65 to 0.05 fF. The controls of the right half still cross the caps'
+  summing-node risers under the array, with equal coupling to xp and xn. The shield adds 5.1 fF to vss on each
+  summing node, and the loop's unity-gain frequency went from 83.3 to 83.0 MHz.
+
+Couplings to the summing nodes in the extracted stage 1 (``signoff extract signoff/stage1.toml stage1``), in fF:
+
+=======  ===========  ===========  ==========  ==========
+Net      xp, before   xn, before   xp, after   xn, after
+=======  ===========  ===========  ==========  ==========
+ahib     0.392        0            0.018       0
+bhib     0.198        0            0.013       0
+alo      0.061        0            0.012       0
+blo      0            0            0.003       0
+alob     0.006        0.398        0.006       0.024
+blob     0.007        0.205        0.007       0.019
+ahi      0.043        0.110        0.043       0.056
+bhi      0.029        0.030        0.029       0.032
+ql       0.073        0.073        0.083       0.083
+qlb      0.073        0.073        0.058       0.058
+pse      1.068        1.027        0.187       0.181
+ph       0.055        0.060        0.019       0.020
+phb      0.071        0.071        0.035       0.035
+vss      19.72        19.52        24.82       24.62
+=======  ===========  ===========  ==========  ==========
+
+The residue row on the extracted stage 1 after the fix, from ``signoff sim signoff/itaro_flip.toml residue
+--corner C`` (the last line with ``--schematic``), for the two steps of the bench:
+
+=================  ==============  ==============
+Corner             Error (mV)      Kick (mV)
+=================  ==============  ==============
+tt                 0.42 and 0.54   0.02 and 0.67
+ss_hot             0.51 and 0.57   0.14 and 0.49
+ss_cold            0.44 and 0.57   0.15 and 0.82
+ff_cold            0.25 and 0.49   0.12 and 0.88
+tt, schematic      0.66 and 0.66   0.23 and 0.23
+=================  ==============  ==============
 
 Figures of the extracted stage 1 at tt, from ``signoff sim signoff/itaro_flip.toml BENCH --corner tt`` (stage 1
 extracted, every other block schematic), against the same benches with ``--schematic``. Both schematic and layout
@@ -259,21 +308,13 @@ now have no estimated wire loads in stage 1. The comparator figures come from ``
 =========================================  ==================  ==================  ==========
 Figure                                     Extracted stage 1   Schematic           Limit
 =========================================  ==================  ==================  ==========
-Residue error, two steps (``residue``)     4.16 and 4.82 mV    0.68 and 0.69 mV    3.2 mV
+Residue error, two steps (``residue``)     0.42 and 0.54 mV    0.66 and 0.66 mV    3.2 mV
 Phase margin (``ota1_loop``)               78.2 deg            77.8 deg            60 deg
-Loop unity-gain frequency (``ota1_loop``)  83.3 MHz            102.2 MHz
+Loop unity-gain frequency (``ota1_loop``)  83.0 MHz            102.2 MHz
 Upper comparator threshold, nominal        234.6 mV            198.1 mV
 Its offset from +Vref/4, nominal           34.6 mV             -1.9 mV
 =========================================  ==================  ==================  ==========
 
-- **Residue over its limit on the extracted stage 1.** The summing nodes carry about 60 fF of wiring each (22.7 fF
-  between xp and xn, 19.7 fF to vss, mostly inside caps1), which lowers the loop's bandwidth by a fifth, but the
-  error does not come from that: the residue has settled within 0.02 mV over the last 5 ns. In scratch copies of
-  the extracted deck, removing only the couplings from each summing node to the other side's bottom plates left
-  4.17 and 4.79 mV, and removing every wiring capacitor on xp and xn gave 0.60 and 0.69 mV. Inside the switches1
-  layout the DAC controls ahib and bhib couple 0.59 fF to xp, and alob and blob the same to xn; each decision
-  steps one pair by 1.8 V and puts about 1 fC on one summing node, about 5 mV at the output. The row stands in
-  ``signoff/pending`` until the switch cell keeps its DAC controls away from xp and xn.
 - **Comparator threshold moved by the layout.** The upper comparator's threshold rises by 36 mV on the extracted
   cell. Its top plates carry 16.3 and 15.4 fF of wiring against 40 fF of drawn capacitors, with 1 fF of cross
   coupling to the other side's input plate, so the layout of the comparator cell sets this shift. The

@@ -45,7 +45,7 @@ def figures_of(output, bench, corner):
 
 
 def run(config, bench, corner, out):
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--schematic", "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
 

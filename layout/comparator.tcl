@@ -120,8 +120,8 @@ set ys -0.8                          ;# south edge
 set yn 64.2                          ;# north edge
 set r1 0.0
 set r2 24.0
-set ya 32.8
-set yb 29.2
+set ya 32.95
+set yb 29.05
 set b0 35.5
 set b1 48.6
 set b2 63.4
@@ -140,19 +140,23 @@ set cthp 25.9
 set cthn 26.5
 set ctop 26.6
 
-# metal4 top-plate tracks
-set c0 34.4
-set c1 31.0
-set c2 27.6
-set jx 12.5
+# metal4 top-plate tracks over metal2 shields, p and n mirror images about the middle of the array
+set tpo 27.4                         ;# p, far row
+set tpp 31.35
+set tpn 30.65
+set tno 34.6                         ;# n, far row
+set jx 13.0
 set ytop 56.6
 
 # channel B01 and B12 tracks
+# The two StrongARM outputs run between two lat tracks, so that each has lat on one side and the
+# other output on the other.
 set tlat 45.8
 set tdn 46.5
 set tq 47.2
 set tqb 47.9
-set txp 56.9
+set txp 56.2
+set tlat1 56.9
 set toutn 57.6
 set toutp 58.3
 set tlat2 59.0
@@ -259,7 +263,9 @@ rect nwell -15.06 13.8 15.06 [expr {$r2 + 0.265}]
 
 # CAP ARRAY
 # Common centroid: the four units of each input cap share the centre of the 2 x 5 array, and the
-# two threshold units sit in its middle column, one above the other.
+# two threshold units sit in its middle column, one above the other. Flipped about the middle of
+# the array, the units, top-plate tracks and shields of one side land on those of the other, so
+# both top plates see the same bottom plates, thresholds and ground. Every track spans the array.
 set units {
     -10 a cinp1 p   -5 a cinn1 n   0 a cthp p   5 a cinn2 n   10 a cinp2 p
     -10 b cinn3 n   -5 b cinp3 p   0 b cthn n   5 b cinp4 p   10 b cinn4 n
@@ -270,12 +276,12 @@ foreach {ox row name side} $units {
     box values [u [expr {$ox - 1.93}]] [u [expr {$oy - 1.2}]] [u [expr {$ox - 1.93}]] [u [expr {$oy - 1.2}]]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 x$name {*}$p
 
-    # top plate to its metal4 track
+    # top plate to the track on its own side of the row
     set xt [expr {$ox - 0.73}]
     if {$side eq "p"} {
-        set yt [expr {$row eq "a" ? $c0 : $c2}]
+        set yt [expr {$row eq "a" ? $tpp : $tpo}]
     } else {
-        set yt $c1
+        set yt [expr {$row eq "a" ? $tno : $tpn}]
     }
     rect metal4 [expr {$xt - 0.3}] $oy [expr {$xt + 0.3}] $yt
 
@@ -296,9 +302,15 @@ track $cbot -11.125 10.65
 track $cbon -11.125 11.15
 track $cthp -7.6 0.65
 track $cthn 1.15 7.6
-rect metal4 [expr {-$jx}] [expr {$c0 - 0.15}] 9.57 [expr {$c0 + 0.15}]
-rect metal4 [expr {-$jx}] [expr {$c2 - 0.15}] 4.57 [expr {$c2 + 0.15}]
-rect metal4 -11.03 [expr {$c1 - 0.15}] $jx [expr {$c1 + 0.15}]
+foreach y [list $tpo $tpp] { rect metal4 [expr {-$jx - 0.2}] [expr {$y - 0.15}] [expr {$jx - 0.5}] [expr {$y + 0.15}] }
+foreach y [list $tpn $tno] { rect metal4 [expr {-$jx + 0.5}] [expr {$y - 0.15}] [expr {$jx + 0.2}] [expr {$y + 0.15}] }
+
+# Shields under the top-plate tracks keep the bottom-plate drops off them, tied to the vss bus.
+# They pass under both risers alike.
+foreach y [list $tpo [expr {($tpp + $tpn) / 2.0}] $tno] h {0.25 0.55 0.25} {
+    rect metal2 [expr {-$xe + 1.2}] [expr {$y - $h}] [expr {$xe - 0.4}] [expr {$y + $h}]
+    v2 [expr {$xe - 0.4}] $y
+}
 foreach mir {1 -1} {
     rect metal4 [expr {-$jx - 0.2}] [expr {$ctop - 0.2}] [expr {-$jx + 0.2}] [expr {$ytop + 0.15}]
     rect metal4 [expr {-$jx - 0.2}] [expr {$ytop - 0.15}] -0.245 [expr {$ytop + 0.15}]
@@ -314,7 +326,7 @@ set ytail [expr {$b1 + 3.785 - 1.5}]
 drop -0.65 $g $tlat [list $g $tlat]
 drop 0.0 $d $ytail [list $d $ytail]
 drop 0.65 $b0 $s [list $b0 $s]
-track $tlat -$xe 5.7
+track $tlat -$xe [expr {$xe - 1.2}]
 label_port lat 8 metal2 -$xe [expr {$tlat - 0.15}] [expr {-$xe + 0.4}] [expr {$tlat + 0.15}] w
 
 # Both buffered outputs see the same inverter and latch load, drawn as mirror images.
@@ -374,15 +386,15 @@ track $tq -12.5 13.15
 track $tqb -13.15 12.5
 
 # ROW B1: INPUT PAIR AND LATCH NMOS
-# One finger per device, so the pair is interdigitated as far as it can be: the two fingers share
-# the tail column in the middle, with a dummy finger at each end.
-dev xin nfet_01v8 24 0.5 4 0.0 $b1 b
+# One finger per device, sharing the tail column in the middle. The pair has no dummy fingers,
+# because Magic gives a shorted dummy's diffusion to one side only and extracts xp and xn unequal.
+dev xin nfet_01v8 12 0.5 2 0.0 $b1 b
 set cy [get xin cy]
 set yxp [expr {$cy + 1.5}]
 set ytg [expr {$cy + 3.275}]
 foreach mir {1 -1} {
-    foreach i {0 1} { v1 [col xin $i] $yxp }
-    rect metal2 -1.74 [expr {$yxp - 0.15}] -0.63 [expr {$yxp + 0.15}]
+    v1 [col xin 0] $yxp
+    rect metal2 -1.55 [expr {$yxp - 0.15}] -0.63 [expr {$yxp + 0.15}]
     drop -1.35 $yxp $txp [list $yxp $txp]
 
     # gate to its top plate on metal4
@@ -391,10 +403,6 @@ foreach mir {1 -1} {
     v3 -0.395 $ytg
     pad metal3 -0.395 $ytg 0.4 0.62
     rect metal4 -0.545 $ytg -0.245 [expr {$ytop + 0.15}]
-
-    # dummy finger shorted to the end column, so it draws no current
-    rect metal1 -1.695 [expr {$cy - 3.39}] -0.985 [expr {$cy - 3.16}]
-    rect metal1 -1.695 [expr {$cy - 3.39}] -1.465 [expr {$cy - 2.9}]
 }
 set mir 1
 v1 0.0 $ytail
@@ -414,7 +422,7 @@ foreach mir {1 -1} s {p n} {
     set src [sd $ln 0 -0.5 -5.0]
     set drn [sd $ln 1 0.5 -2.9]
     set g [gate $ln t -3.95]
-    drop -3.95 $g $toth [list $g $toth]
+    drop -3.95 $g $toutp [list $g $toth]
     track $txp -5.0 -1.35
 
     # cross-coupled PMOS and precharge devices
@@ -424,8 +432,8 @@ foreach mir {1 -1} s {p n} {
     set g [gate $lp b -1.465]
     set d [sd $lp 0 -0.5 -0.815]
     sd $lp 1 0.5 0.0
-    drop -1.465 $toth $g [list $toth $g]
-    drop -0.815 $town $d [list $town $d]
+    drop -1.465 $toutn $g [list $toth $g]
+    drop -0.815 $toutn $d [list $town $d]
     gate $po b -5.7
     set g [gate $px b -5.7]
     set d [sd $po 0 -0.25 -2.9]
@@ -436,17 +444,19 @@ foreach mir {1 -1} s {p n} {
     drop -2.9 $drn $d [list $drn $town $d]
     drop -3.6 $s2 $b2 [list $s2 $b2]
     drop -6.1 $s3 $b2 [list $s3 $b2]
-    drop -5.7 $tlat $g [list $tlat $tlat2 $g]
+    drop -5.7 $tlat $g [list $tlat $tlat1 $tlat2 $g]
 }
 set mir 1
 drop 0.0 [expr {$b2 - 1.33}] $b2 [list [expr {$b2 - 1.33}] $b2]
 track $toutn -8.35 3.95
 track $toutp -3.95 8.35
+track $tlat1 -5.7 5.7
 track $tlat2 -5.7 5.7
 
 # ROW B RAILS AND WELLS
 rail $b0 -13.29 13.29 $xe {-12.5 -10.1 -7.7 0.0 7.7 10.1 12.5}
 rail $b1 -4.33 4.33 $xe {-3.54 0.0 3.54}
+rect metal2 [expr {-$xe + 1.2}] [expr {$b1 - 0.15}] -4.33 [expr {$b1 + 0.15}]
 rail $b2 -13.29 13.29 -$xe {-12.5 -7.7 -5.51 -3.32 -1.115 1.115 3.32 5.51 7.7 12.5}
 rect nwell -13.56 59.47 13.56 [expr {$b2 + 0.265}]
 

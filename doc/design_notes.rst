@@ -216,7 +216,7 @@ Stage-1 layout
 The first-stage core is drawn in Magic from the kit's device generators, one script a block in ``layout/``,
 and ``layout/stage1.tcl`` places the blocks and wires them through channels and side trunks (``make layout``).
 The drawn stage 1 is 174.2 by 249.0 um, with 43,371 um2 of drawn area (``stage1.area_um2``), and Magic extracts
-3,535 fF of wiring capacitance in it (``stage1.wiring_fF``). ``signoff run signoff/stage1.toml`` passes DRC (Magic
+3,563 fF of wiring capacitance in it (``stage1.wiring_fF``). ``signoff run signoff/stage1.toml`` passes DRC (Magic
 and the kit's KLayout deck), LVS, the planted label fault and the ``pm_first_stage`` row, which reads 78.2, 82.7,
 79.2 and 72.3 degrees at tt, ss_hot, ss_cold and ff_cold on the extracted netlist.
 
@@ -262,8 +262,8 @@ Figure                                     Extracted stage 1   Schematic        
 Residue error, two steps (``residue``)     4.16 and 4.82 mV    0.68 and 0.69 mV    3.2 mV
 Phase margin (``ota1_loop``)               78.2 deg            77.8 deg            60 deg
 Loop unity-gain frequency (``ota1_loop``)  83.3 MHz            102.2 MHz
-Upper comparator threshold, nominal        234.6 mV            198.1 mV
-Its offset from +Vref/4, nominal           34.6 mV             -1.9 mV
+Upper comparator threshold, nominal        197.9 mV            198.1 mV
+Its offset from +Vref/4, nominal           -2.1 mV             -1.9 mV
 =========================================  ==================  ==================  ==========
 
 - **Residue over its limit on the extracted stage 1.** The summing nodes carry about 60 fF of wiring each (22.7 fF
@@ -274,9 +274,68 @@ Its offset from +Vref/4, nominal           34.6 mV             -1.9 mV
   layout the DAC controls ahib and bhib couple 0.59 fF to xp, and alob and blob the same to xn; each decision
   steps one pair by 1.8 V and puts about 1 fC on one summing node, about 5 mV at the output. The row stands in
   ``signoff/pending`` until the switch cell keeps its DAC controls away from xp and xn.
-- **Comparator threshold moved by the layout.** The upper comparator's threshold rises by 36 mV on the extracted
-  cell. Its top plates carry 16.3 and 15.4 fF of wiring against 40 fF of drawn capacitors, with 1 fF of cross
-  coupling to the other side's input plate, so the layout of the comparator cell sets this shift. The
+- **Comparator threshold moved by the layout.** The first drawing of the comparator read a threshold of 234.6 mV
+  and an offset of 34.6 mV on the extracted stage 1, against 198.1 mV and -1.9 mV on the schematic. In scratch
+  copies of the extracted deck we found three causes, all inside the comparator cell. The first two figures were
+  measured with the third cause corrected in the deck.
+
+  - The p top plate collected its units on two metal4 tracks along the outer edges of the array, and the n top
+    plate on one track between the rows. The p plate had 1.2 fF more to the supplies and unequal couplings to the bottom
+    and threshold plates. Replacing each top-plate coupling by the mean of it and its mirror image moved the
+    threshold by 27 mV.
+  - outp ran next to the lat track and outn next to xp, and the lat track under the output logic served the left
+    half only. lat coupled 1.15 fF to outp and 0.55 fF to outn. The same averaging on every other comparator net
+    moved the threshold by 26 mV.
+  - Magic gave the shorted dummy finger at the p end of the input pair a whole diffusion column, and the one at
+    the n end half of one, so xp had 0.87 um2 more junction than xn. In the lower comparator it fell on xn. Correcting that
+    value alone raised the threshold by 18 mV, so the wiring had raised it by 54 mV.
+
+  The top plates now run on four metal4 tracks over metal2 shields tied to vss. Each side collects its units of
+  one row on a track in the channel between the rows, and those of the other row on a track beyond that row,
+  so flipped about the middle of the array the p wiring lands on the n wiring. Every track spans the array and
+  every shield passes under both risers. Metal3 jumpers across the channel were not possible, because the MIM
+  needs 1.34 um to unrelated metal3 (capm.11). The input pair is drawn as two fingers sharing the tail column,
+  without dummies, so each finger keeps the other as its only neighbour. The StrongARM outputs run between two
+  lat tracks, the lat track under the output logic spans both halves, and a drop that ends on either output
+  track reaches both.
+
+  Couplings of the upper comparator's top plates in the extracted stage 1, before and after, in fF (the lower
+  comparator reads the same within 0.03 fF):
+
+  ======================================  =============  =============
+  Top plate coupled to                    Before, p / n  After, p / n
+  ======================================  =============  =============
+  Own bottom plate                        2.98 / 3.26    3.24 / 3.32
+  Other side's bottom plate               1.00 / 1.14    1.16 / 1.21
+  Own threshold plate                     0.83 / 0.74    0.82 / 0.77
+  Other side's threshold plate            0.31 / 0.25    0.34 / 0.28
+  refp, refn and vcm                      0.01 / 0.00    0.01 / 0.00
+  x, en and enb                           0.12 / 0.09    0.13 / 0.09
+  lat                                     0.12 / 0.08    0.16 / 0.15
+  outp and outn                           0.32 / 0.31    0.31 / 0.32
+  q and qb                                1.08 / 1.08    1.38 / 1.40
+  vss and vdd                             6.57 / 5.41    6.49 / 6.77
+  Other top plate                         2.05           4.97
+  Total                                   16.33 / 15.34  19.78 / 20.07
+  ======================================  =============  =============
+
+  The couplings to the own bottom and threshold plates come mostly from each unit's own plates, four to one as
+  the drawn capacitors. The other top plate carries no charge at the threshold, where both plates move
+  together. Thresholds from ``signoff sim signoff/itaro_flip.toml comparator_offset --corner C --samples 0``,
+  stage 1 extracted from the redrawn layout, against the same run with ``--schematic``:
+
+  ========  ====================  ====================  ==================
+  Corner    Extracted, before     Extracted, after      Schematic
+  ========  ====================  ====================  ==================
+  tt        234.6 mV (34.6 mV)    197.9 mV (-2.1 mV)    198.1 mV (-1.9 mV)
+  ss_hot                          199.2 mV (-0.8 mV)    198.9 mV (-1.1 mV)
+  ss_cold                         197.9 mV (-2.1 mV)    196.1 mV (-3.9 mV)
+  ff_cold                         196.6 mV (-3.4 mV)    197.2 mV (-2.8 mV)
+  ========  ====================  ====================  ==================
+
+  Offsets are in parentheses. With ``--samples 3`` at tt the extracted stage 1 reads offsets of 10.9, -10.6 and
+  6.6 mV (sigma 11.4 mV), and the schematic 11.1, -8.4 and -12.9 mV (sigma 12.8 mV). The two netlists hold
+  different instances, so their samples are different draws and only the spread compares. The
   ``comparator_offset`` row judges the sigma over 30 samples, which was not run here.
 
 Benches

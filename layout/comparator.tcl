@@ -456,9 +456,11 @@ track $tlat2 -5.7 5.7
 # ROW B RAILS AND WELLS
 rail $b0 -13.29 13.29 $xe {-12.5 -10.1 -7.7 0.0 7.7 10.1 12.5}
 rail $b1 -4.33 4.33 $xe {-3.54 0.0 3.54}
-rect metal2 [expr {-$xe + 1.2}] [expr {$b1 - 0.15}] -4.33 [expr {$b1 + 0.15}]
 rail $b2 -13.29 13.29 -$xe {-12.5 -7.7 -5.51 -3.32 -1.115 1.115 3.32 5.51 7.7 12.5}
 rect nwell -13.56 59.47 13.56 [expr {$b2 + 0.265}]
+
+# The b1 rail runs east to the vss bus under the n riser, so the p riser gets the same stub.
+rect metal2 [expr {-$xe + 1.2}] [expr {$b1 - 0.15}] -4.33 [expr {$b1 + 0.15}]
 
 # SUPPLY BUSES
 rect metal3 [expr {$xe - 0.8}] [expr {$r1 - 0.3}] $xe [expr {$b1 + 0.3}]

@@ -216,7 +216,7 @@ Stage-1 layout
 The first-stage core is drawn in Magic from the kit's device generators, one script a block in ``layout/``,
 and ``layout/stage1.tcl`` places the blocks and wires them through channels and side trunks (``make layout``).
 The drawn stage 1 is 174.2 by 249.0 um, with 43,371 um2 of drawn area (``stage1.area_um2``), and Magic extracts
-3,551 fF of wiring capacitance in it (``stage1.wiring_fF``). ``signoff run signoff/stage1.toml`` passes DRC (Magic
+3,578 fF of wiring capacitance in it (``stage1.wiring_fF``). ``signoff run signoff/stage1.toml`` passes DRC (Magic
 and the kit's KLayout deck), LVS, the planted label fault and the ``pm_first_stage`` row, which reads 78.2, 82.8,
 79.5 and 72.4 degrees at tt, ss_hot, ss_cold and ff_cold on the extracted netlist.
 

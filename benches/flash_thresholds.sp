@@ -75,7 +75,7 @@ xfl r6p r6n refp refn vcm p1e p1eb p2 p2b l1 fh fm fl vdd 0 flash
 
 .control
 save v(r6p) v(r6n) v(p1e) v(fh) v(fm) v(fl) v(vdd) v(high) v(mid) v(low)
-tran 0.5n 1325n uic
+tran 2n 1325n uic
 let h = 0.5*v(vdd)
 meas tran t_high when v(p1e)=h fall=1 from=1173n
 meas tran t_mid when v(p1e)=h fall=1 from=1240n

@@ -131,7 +131,7 @@ cwvcm vcm 0 120f
 cwvcmi vcmi 0 60f
 
 .save v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n) v(r4p) v(r4n) v(r5p) v(r5n) v(r6p) v(r6n)
-.tran 1n {tclk+11*period+1n} uic
+.tran 2n {tclk+11*period+1n} uic
 
 .control
 run

@@ -250,3 +250,256 @@ Benches
   stages with the first-cut cells and up to 0.66 mV more with the present cells, because the comparators' kick
   at the end of a hold phase is missing from the short bench. A 1 ns step cap reads the phase ends within
   0.07 mV of a 0.5 ns cap.
+
+Converter transient time
+------------------------
+
+The ``adc`` and ``adc20`` benches are the longest runs of the sign-off, and ``ff_cold`` is the slowest corner
+because each time point needs about 1.7 times the Newton iterations of tt. We timed each setting on one thread,
+first on a 16-cycle slice of ``adc`` started from zero, and kept it only if it held the slice's accuracy.
+
+The slice is judged against a reference at a 0.1 ns step cap and reltol 1e-4, which took 21,802 time points,
+75,602 iterations and 692 s at tt, and 22,504 points, 78,770 iterations and 432 s at ff_cold. We read the
+stage-1 residue (r1p - r1n) 1 ns before each fall of p2, because the p2 edge kicks r1 by about 200 mV and the
+value at the edge itself follows the step grid. We also give the delay of each p1 fall against the reference.
+A delay moves every sample alike, so we also give the residue after removing twice the input slope times that
+delay. The present settings already differ from the reference at tt by 1.51 mV, almost all of it from p1 edges
+28 to 30 ps late, and by 0.41 mV once that delay is removed. At ff_cold they stay within 0.35 mV. A setting
+therefore had to keep the delay-free residue within 0.5 mV without moving the p1 edges further.
+
+Times are ngspice's transient analysis time on a machine shared with other runs (load about 8 on 8 cores).
+The time per iteration varied by up to 45 % between runs, so the iteration count is the better measure of cost.
+
+.. list-table:: Slice settings (16 cycles, maxima over the phase ends from the 2nd cycle)
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - Time points
+     - Iterations
+     - Time (s)
+     - Residue (mV)
+     - Without delay (mV)
+     - p1 delay (ps)
+   * - Present (0.5 ns cap, reltol 1e-3, trtol 7)
+     - tt
+     - 5,531
+     - 23,871
+     - 109
+     - 1.51
+     - 0.41
+     - 28 to 30
+   * - trtol 10
+     - tt
+     - 4,708
+     - 21,039
+     - 150
+     - 3.05
+     - 0.55
+     - 62 to 63
+   * - trtol 20
+     - tt
+     - 3,421
+     - 15,729
+     - 116
+     - 17.5
+     - 9.37
+     - -227 to -201
+   * - vntol 10 uV
+     - tt
+     - 5,541
+     - 23,596
+     - 130
+     - 2.42
+     - 0.39
+     - 28 to 61
+   * - vntol 100 uV
+     - tt
+     - 5,542
+     - 23,164
+     - 113
+     - 1.52
+     - 0.39
+     - 28 to 30
+   * - abstol 1 nA
+     - tt
+     - 5,544
+     - 23,756
+     - 107
+     - 1.54
+     - 0.40
+     - 28 to 30
+   * - chgtol 1e-13
+     - tt
+     - 3,204
+     - 15,676
+     - 88
+     - 17.5
+     - 10.3
+     - -183 to 109
+   * - method=trap xmu=0.4
+     - tt
+     - 5,476
+     - 23,976
+     - 141
+     - 3.19
+     - 0.30
+     - -74 to -59
+   * - newtrunc
+     - tt
+     - 5,531
+     - 23,871
+     - 115
+     - 1.51
+     - 0.41
+     - 28 to 30
+   * - Correction logic (d_cosim) left out
+     - tt
+     - 5,484
+     - 23,773
+     - 114
+     - 1.51
+     - 0.39
+     - -27 to 30
+   * - Six fewer saved vectors (30 of 36)
+     - tt
+     - 5,531
+     - 23,871
+     - 116
+     - 1.51
+     -
+     -
+   * - Present
+     - ff_cold
+     - 6,502
+     - 46,687
+     - 212
+     - 0.35
+     - 0.15
+     - -5 to 8
+   * - vntol 100 uV
+     - ff_cold
+     - 6,564
+     - 46,340
+     - 238
+     - 0.36
+     - 0.20
+     - -1 to 7
+
+None of the simulator settings was kept:
+
+- trtol and chgtol cut time points only by moving the clock edges. At trtol 20 and chgtol 1e-13 the p1 edges
+  move by up to 0.23 ns and the residues by 17 mV.
+- vntol, abstol and xmu leave the iterations within 3 %, and at ff_cold vntol 100 uV saved under 1 %.
+  ``method=trap xmu=0.5`` is ngspice's default, so it is the present deck.
+- ``newtrunc`` changed nothing, and neither did fewer saved vectors. The correction logic costs 0.4 % of the
+  iterations.
+- Earlier trials of ``bypass=1``, a 2 or 5 ns cap, gear, rshunt, itl4, gmin and the junction parameters either
+  gained nothing or moved the phase ends by 1.8 to 3.5 mV.
+
+A shorter start was kept. In full ``adc`` runs at tt, ff_cold and ss_hot every code from the first valid one
+(read at cycle 6.5, sampled at about cycle 1.5) equals the code 64 cycles later. At ss_cold the codes read at
+cycles 6.5 and 7.5 differ and every later one repeats. The six fill cycles after the 10-cycle start therefore
+bought nothing. The record now holds the 64 codes read from the 10th cycle on, and the run stops after 74 cycles
+instead of 82. The shorter run is an exact prefix of the longer one, so the common mode is still judged from
+the 10th cycle to the end and the power over the record. At ss_hot and ss_cold the 82-cycle runs cut at 74
+cycles read the same SNDR (50.437 and 48.933 dB), SFDR, common mode and power.
+
+.. list-table:: Full ``adc`` runs, one thread
+   :header-rows: 1
+
+   * - Run
+     - Time points
+     - Iterations
+     - Time (s)
+     - SNDR (dB)
+     - SFDR (dB)
+     - Common mode (mV)
+     - Power (mW)
+   * - tt, 82 cycles
+     - 27,967
+     - 120,093
+     - 694
+     - 49.927
+     - 57.62
+     - 1.554
+     - 6.182
+   * - tt, 74 cycles
+     - 25,221
+     - 108,286
+     - 533
+     - 49.927
+     - 57.62
+     - 1.554
+     - 6.182
+   * - ff_cold, 82 cycles
+     - 33,047
+     - 239,059
+     - 1,521
+     - 47.727
+     - 54.09
+     - 1.400
+     - 6.532
+   * - ff_cold, 74 cycles
+     - 29,842
+     - 215,961
+     - 943
+     - 47.727
+     - 54.09
+     - 1.352
+     - 6.532
+
+At 20 MS/s the converter settles later. At tt the codes read at cycles 6.5, 7.5 and 11.5 still differ by one
+LSB from those 64 cycles later, and a record from the 10th cycle reads 47.37 dB against 47.64 dB, so ``adc20``
+keeps 82 cycles and its six fill cycles.
+
+The mismatch benches already stop within 18 ns of their last reading, so only their step caps were tried, on
+three samples at tt.
+
+.. list-table:: Mismatch benches, three samples at tt
+   :header-rows: 1
+
+   * - Bench and setting
+     - Time per sample (s)
+     - Iterations per sample
+     - Figures (mV)
+   * - comparator_offset, 0.5 ns cap (kept)
+     - 35.4
+     - 16,837
+     - 11.139, -8.356, -12.873 (sigma 12.76)
+   * - comparator_offset, 1 ns cap
+     - 29.5
+     - 15,125
+     - 13.616, -8.627, -13.390 (sigma 14.42)
+   * - comparator_offset, KLU
+     - over 660
+     -
+     - stopped during the first sample
+   * - flash_thresholds, 0.5 ns cap
+     - 50.6
+     - 29,824
+     - 5.755, 7.240, 12.440
+   * - flash_thresholds, 1 ns cap
+     - 44.2
+     - 26,485
+     - 5.790, 7.242, 12.417
+   * - flash_thresholds, 2 ns cap (kept)
+     - 41.6
+     - 25,070
+     - 5.767, 7.252, 12.401
+   * - common_mode, 1 ns cap
+     - 20.4
+     - 12,111
+     - 2.007, 3.202, 1.358
+   * - common_mode, 2 ns cap (kept)
+     - 17.9
+     - 11,373
+     - 2.019, 3.212, 1.397
+
+The offset search is sensitive to the step. At 1 ns one sample moved by 2.5 mV and the sigma by 1.7 mV, so
+the offset bench keeps 0.5 ns. The flash and common-mode figures move by at most 0.04 mV at a 2 ns cap.
+
+The clock generator's edges set most time points. Each clock edge runs through about fifteen gates in turn (two
+input buffers, the non-overlap gate, four delay stages, four lead stages, the gating and three drivers), and
+every one needs its own short steps. A generator whose stages switch together is the change left with the
+largest gain.

@@ -4,9 +4,9 @@ Error budget
 The converter is budgeted against the 64-point rows, which are the hardest to hold: 45 dB SNDR at typical and
 43 dB at every corner, on bin 19 of a 64-point coherent record at -1 dBFS. Full scale is 1.6 V differential, so one
 LSB is 6.25 mV and the signal power at -1 dBFS is 0.254 V^2. Each figure below says where it comes from: a hand
-estimate, or a named bench run on the schematic (``signoff sim signoff/itaro_flip.toml BENCH --corner C``, or the
-CI run of ``signoff run``). Nothing here comes from an extracted layout or from the model, neither of which exists
-yet.
+estimate, or a named bench run (``signoff sim signoff/itaro_flip.toml BENCH --corner C``, or the CI run of
+``signoff run``), on the schematic or with stage 1 extracted from its layout, as stated. Nothing here comes from
+the model, which is not built yet.
 
 Noise and distortion allowance
 ------------------------------

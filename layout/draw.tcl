@@ -69,13 +69,16 @@ proc pin {name layer x1 y1 x2 y2} {
 # DEVICES
 # A generated device with its own guard ring, placed by its centre. The ring carries metal1 on its left and right
 # sides. The returned dictionary gives the source and drain strips, the gate contacts and the ring.
-proc mos {name device w l nf cx cy} {
+proc mos {name device w l nf cx cy args} {
     set p [sky130::sky130_fd_pr__${device}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p nf $nf
     dict set p viagl 100
     dict set p viagr 100
+    foreach {key value} $args {
+        dict set p $key $value
+    }
     set pitch [expr {$l + 0.29}]
     set rx [expr {$nf * $pitch / 2.0 + 0.57}]
     if {[string match pfet* $device]} {

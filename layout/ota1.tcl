@@ -45,7 +45,8 @@ proc ota1 {} {
     # The zero devices sit beside the pair, each on its own side, with the source toward the Miller cap.
     set zero1 [mos zero1 nfet_01v8_lvt 2 0.5 1 -16.3 9.6]
     set zero2 [mos zero2 nfet_01v8_lvt 2 0.5 1 16.3 7.4]
-    set dshort [mos dshort nfet_01v8 1 0.15 1 -19.05 7.3]
+    # The short has its gate contact below only, so both drain strips can rise past the channel to their vias.
+    set dshort [mos dshort nfet_01v8 0.42 0.15 1 -19.05 7.3 topc 0]
 
     # FIRST-STAGE LOADS, SENSE AND SECOND-STAGE DRIVERS
     # Loads interdigitated with the sense pair and the mirror gate between the driver arrays; a dummy closes
@@ -123,9 +124,14 @@ proc ota1 {} {
     # WIRING, SHORT AND ZERO DEVICES
     via1 [lindex [dict get $zero1 strips] 1] $d1_2
     via1 [lindex [dict get $zero2 strips] 0] $d2_2
-    via1 [lindex [dict get $dshort strips] 1] $d2_2
-    via13 [lindex [dict get $dshort strips] 0] 7.6
-    riser -19.27 7.6 $d1_2
+    set d2_x [lindex [dict get $dshort strips] 1]
+    vwire metal1 $d2_x 7.3 7.86 0.26
+    via1 $d2_x 7.7
+    vwire metal2 $d2_x $d2_2 7.915 0.37
+    set d1_x [lindex [dict get $dshort strips] 0]
+    vwire metal1 $d1_x 7.3 8.53 0.32
+    via13 $d1_x 8.4
+    riser $d1_x 8.4 $d1_2
     set bar [lindex [gate_bar $zero1 vdd vdd top] 0]
     via13 -16.3 $bar
     riser -16.3 $bar $vdd1
@@ -133,7 +139,6 @@ proc ota1 {} {
     via13 16.3 $bar
     riser 16.3 $bar $vdd1
     set ps_bar [lindex [gate_bar $dshort ps ps bottom] 0]
-    gate_bar $dshort ps ps top
     via13 -19.05 $ps_bar
     foreach device [list $zero1 $zero2 $dshort] x {-17.265 17.265 -19.84} y {8.1 6.0 6.5} {
         via13 $x $y

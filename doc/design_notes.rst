@@ -315,6 +315,17 @@ Upper comparator threshold, nominal        197.9 mV            198.1 mV
 Its offset from +Vref/4, nominal           -2.1 mV             -1.9 mV
 =========================================  ==================  ==================  ==========
 
+- **Output common mode at ss_cold with the first-stage short.** The first CI run on the extracted stage 1
+  read 11.48 mV of common-mode error at ss_cold against the 10 mV row (3.1 to 3.3 mV at the other corners), all
+  of it at stage 1's outputs: 4 mV low at the ends of the sample phase and 8 mV low at the ends of the hold
+  phase. In scratch copies of that run's deck (22 cycles, stage 1 extracted) the error followed the conductance
+  of the first-stage short. Without it the hold phase read -2 mV but the sample phase up to +9 mV, with a short of
+  0.42 um in place of 1 um the worst was 7.5 mV, while 150 fF more of Cc on each side, or dummies on psb to take
+  back the short's channel charge, changed nothing, so the short acts through its conduction in the sample phase
+  and not through injection. The short in ota1 is now 0.42 um wide, drawn with its gate contact below only so that
+  both drain strips rise past the channel to their vias. The converter at ss_cold then reads 7.54 mV
+  (``signoff sim``, stage 1 extracted), and the ``common_mode`` bench's worst of 30 samples at tt stays at
+  3.75 mV (schematic). ota2 and ota3 keep their 1 um shorts, whose stages read at most 6.3 mV at ss_cold.
 - **Comparator threshold moved by the layout.** The first drawing of the comparator read a threshold of 234.6 mV
   and an offset of 34.6 mV on the extracted stage 1, against 198.1 mV and -1.9 mV on the schematic. In scratch
   copies of the extracted deck we found three causes, all inside the comparator cell. The first two figures were

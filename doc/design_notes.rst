@@ -390,6 +390,15 @@ Its offset from +Vref/4, nominal           -2.1 mV             -1.9 mV
   different instances, so their samples are different draws and only the spread compares. The
   ``comparator_offset`` row judges the sigma over 30 samples, which was not run here.
 
+- **Open: SNDR and comparator offset on the extracted stage 1.** In the CI run on the drawn stage 1 the
+  converter reads 47.1 dB at tt against 50.4 dB on the schematic (``signoff sim ... adc --schematic``), with odd
+  harmonics of the input at 56 to 58 dBc (the 3rd, 7th and 9th fold to bins 7, 5 and 21), and the stage-1
+  comparator's offset sigma over 30 samples is 16.5 mV against 7.9 mV on the schematic. Both rows are met (45 dB
+  and 20 mV). The causes have not been traced. By hand estimate, the comparator's top plates carry about 20 fF of
+  wiring a side against 40 fF of drawn capacitors, which attenuates the input at the latch and raises the
+  input-referred offset, and a gain error of the flip-around stage from unequal wiring on Cs and Cf would give
+  such harmonics while leaving the residue bench, whose steps end near D Vref, almost untouched.
+
 Benches
 -------
 
@@ -701,3 +710,13 @@ The clock generator's edges set most time points. Each clock edge runs through a
 input buffers, the non-overlap gate, four delay stages, four lead stages, the gating and three drivers), and
 every one needs its own short steps. A generator whose stages switch together is the change left with the
 largest gain.
+
+In the CI run of ``signoff run`` on the drawn stage 1 (eight converter runs side by side on 8 cores, each on one
+thread), ``adc`` took 14.6, 14.0, 15.6 and 28.3 minutes at tt, ss_hot, ss_cold and ff_cold, and ``adc20`` 15.2,
+14.4, 16.0 and 30.6 minutes, so 12 minutes is not reached at any corner. In the runs of the table above, with a lighter load on the
+machine, ``adc`` took 8.9 minutes at tt and 15.7 minutes at ff_cold on the schematic. What bounds the time is
+the number of time points that the clock generator's sequential edges force, times about 4.4 Newton iterations a
+point at tt and 7.2 at ff_cold, where the iterations at -40 C are intrinsic to the devices. The mismatch benches
+took 89 s a sample (``comparator_offset``, stage 1 extracted), 51 s (``flash_thresholds``) and 30 s
+(``common_mode``) in the same run, and the whole CI run 2,028 s.
+

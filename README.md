@@ -5,7 +5,7 @@ industrial Ethernet PHY. Its front end is a flip-around first stage with no samp
 capacitors of each side sample the input, and two comparators sample the same input through matched networks.
 Five scaled 1.5-bit stages and a 2-bit flash follow, and a small block of logic aligns and adds the stage bits.
 Every amplifier is a two-stage Miller-compensated fully differential OTA with switched-capacitor common-mode
-feedback, every comparator a StrongARM latch, and every switch a transmission gate.
+feedback, every comparator a top-plate sampled StrongARM latch, and every switch a transmission gate.
 
 ## Block diagram
 
@@ -21,64 +21,90 @@ feedback, every comparator a StrongARM latch, and every switch a transmission ga
 
 ## Results
 
-All figures below come from the schematic, since no block is drawn yet. They were run one bench and one corner
-at a time with `signoff sim signoff/itaro_flip.toml BENCH --corner C`, and then all together by `.ci/run` on a
-clean clone with the same circuits and benches. That run's `signoff run` gave the same figures, ended SIGNOFF OPEN
-with every miss in `signoff/pending`, and took 2,670 s on 8 cores. Corners: tt 1.80 V 27 C; ss_hot 1.71 V 105 C;
-ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C.
+Stage 1 is drawn in Magic, and every bench that holds it simulates its extracted netlist (capacitance only);
+every other block is a schematic. The four corner columns come from `.ci/run` on a clean clone of commit
+b11dc4b (later commits change only documents and plots): `signoff run signoff/itaro_flip.toml` ended SIGNOFF
+OPEN with every miss in `signoff/pending`, and `signoff run signoff/stage1.toml` ended SIGNOFF PASS. The column
+"tt, schematic" comes from `signoff sim signoff/itaro_flip.toml BENCH --corner tt --schematic` on the same
+circuits. Corners: tt 1.80 V 27 C; ss_hot 1.71 V 105 C; ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| SNDR, 15 MS/s, bin 19 of 64, -1 dBFS | >= 45 dB at tt, >= 43 dB | 48.4 dB | 50.8 dB | 48.0 dB | 47.6 dB | adc |
-| SFDR, same record (stretch) | >= 58 dB at tt | 58.1 dB | 58.3 dB | 55.4 dB | 53.4 dB | adc |
-| Output common mode from the 10th cycle | <= 10 mV | 5.1 mV | 5.9 mV | 7.0 mV | 6.0 mV | adc |
-| Power, analog, clock and references | <= 18 mW at tt | 5.13 mW | 4.83 mW | 4.82 mW | 5.43 mW | adc |
-| SNDR at 20 MS/s (stretch) | >= 43 dB | 47.6 dB | 48.5 dB | 48.7 dB | 48.4 dB | adc20 |
-| First-stage residue error, 31 ns hold | <= 3.2 mV | 2.14 mV | 0.58 mV | 2.23 mV | 3.17 mV | residue |
-| First-stage phase margin, loaded by stage 2 | >= 60 deg | 78.2 deg | 80.2 deg | 70.7 deg | 72.0 deg | ota1_loop |
-| Lowest phase margin, stages 2 to 6 | >= 60 deg | 67.4 deg | 72.4 deg | 78.4 deg | 64.0 deg | loops |
-| Lowest common-mode loop margin, six OTAs | >= 45 deg | 92.6 deg | 94.1 deg | 94.2 deg | 92.2 deg | loops |
-| Comparator offset sigma, 30 samples | <= 20 mV at tt | 8.36 mV | | | | comparator_offset |
-| Stage-1 switch Ron, worst over 0.45 to 1.35 V | <= 1 kohm | 56 ohm | 67 ohm | 860 ohm | 42 ohm | switches |
-| Stage-1 tracking delay spread, 0.5 to 1.3 V | <= 50 ps | 34 ps | 42 ps | 557 ps | 24 ps | switches |
+| Figure | Limit | tt, schematic | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| SNDR, 15 MS/s, bin 19 of 64, -1 dBFS | >= 45 dB at tt, >= 43 dB | 50.4 dB | 47.1 dB | 47.1 dB | 50.0 dB | 47.9 dB | adc |
+| SFDR, same record (stretch) | >= 58 dB at tt | 56.1 dB | 56.2 dB | 54.4 dB | 58.7 dB | 55.1 dB | adc |
+| Output common mode from the 10th cycle | <= 10 mV | 1.48 mV | 3.14 mV | 3.51 mV | 7.54 mV | 3.19 mV | adc |
+| Power, analog, clock and references | <= 18 mW at tt | 6.19 mW | 6.26 mW | 5.90 mW | 6.00 mW | 6.62 mW | adc |
+| SNDR at 20 MS/s (stretch) | >= 43 dB | | 48.1 dB | 48.3 dB | 48.4 dB | 47.7 dB | adc20 |
+| First-stage residue error, 31 ns hold | <= 3.2 mV | 0.66 mV | 0.54 mV | 0.49 mV | 1.17 mV | 0.49 mV | residue |
+| Kick of the input pins at sampling | | 0.23 mV | 0.67 mV | 0.51 mV | 0.82 mV | 0.87 mV | residue |
+| First-stage phase margin, loaded by stage 2 | >= 60 deg | 77.8 deg | 78.2 deg | 82.9 deg | 79.5 deg | 72.4 deg | ota1_loop |
+| Comparator offset sigma, stage 1, 30 samples | <= 20 mV at tt | 7.89 mV | 16.5 mV | | | | comparator_offset |
+| Lowest phase margin, stages 2 to 6 | >= 60 deg | 72.1 deg | | 77.6 deg | 83.0 deg | 68.2 deg | loops |
+| Lowest common-mode loop margin, six OTAs | >= 45 deg | 85.4 deg | | 87.6 deg | 86.2 deg | 84.3 deg | loops |
+| Flash threshold error, worst of 30 samples | <= 50 mV at tt | 21.4 mV | | | | | flash_thresholds |
+| Amplifier common mode, worst of 30 samples | <= 10 mV at tt | 3.75 mV | | | | | common_mode |
+| Stage-1 switch Ron C, worst over 0.45 to 1.35 V | <= 200 ps | 11.2 ps | | 13.4 ps | 171.7 ps | 8.4 ps | switches |
+| Stage-1 tracking delay spread, 0.5 to 1.3 V | <= 50 ps | 9.8 ps | | 10.6 ps | 44.5 ps | 8.1 ps | switches |
 
-The transient of the whole converter (about 1,480 MOSFETs, 82 clock cycles) took 21 to 23 minutes on one thread
-at tt, ss_hot and ss_cold and 38 minutes at ff_cold, with six such runs side by side on an 8-core machine. The
-figures at 20 MS/s come from that CI run.
+The benches loops, flash_thresholds, common_mode and switches hold no stage-1 layout, so their figures at every
+corner are schematic ones, and they sit in the schematic column where they were run at tt. The first-stage
+layout measures 174.2 by 249.0 um (43,371 um2) with 3,578 fF of extracted wiring capacitance, passes DRC in Magic
+and in the kit's KLayout deck and matches its schematic in LVS. Both planted faults (a slipped Miller capacitor
+in ota3 and swapped phase labels in the layout) were caught in the same CI run.
+
+On the extracted stage 1 the converter reads 3.3 dB less SNDR at tt than on the schematic, with odd
+harmonics of the input near 56 to 58 dBc, and the comparator offset sigma is about 2.1 times the schematic's.
+Both rows are met, and both are open points for the next revision of the layout (see `doc/design_notes.rst`).
+
 Rows of the specification not met or not built yet are listed, with their reasons, in `signoff/pending`; CI
-prints that list after every run. The real-number model, the drawn first stage and the checks of the correction
-logic are among them.
+prints that list after every run. The real-number model and the checks of the correction logic are among them.
+The same benches at eight crossed corners (`make crossed`, schematic) are in `doc/crossed_corners.rst`, and
+none of them missed a limit.
+
+In that CI run the converter transient (about 1,480 MOSFETs, 74 clock cycles at 15 MS/s) took 14.0 to 15.6
+minutes on one thread at tt, ss_hot and ss_cold and 28.3 minutes at ff_cold, with eight converter runs side by
+side on an 8-core machine. At 20 MS/s (82 cycles) it took 14.4 to 16.0 and 30.6 minutes. The whole CI run took
+2,028 s. The clock generator's edges and the Newton iterations at -40 C bound that time (the converter transient
+entry in `doc/design_notes.rst`).
 
 ![Output spectrum at tt](doc/adc_spectrum.png)
 
 ![Stage-1 residue and clock phases at tt](doc/adc_residue.png)
 
+![Stage-1 layout, 174.2 x 249.0 um](doc/stage1_layout.png)
+
 ## Use
 
-Two commands do all the set-up on a fresh machine (they install the Python packages and build the correction
-logic's simulation model from source):
+Two commands do all the set-up on a fresh machine (they install the Python packages, build the correction
+logic's simulation model and draw the stage-1 layout from source):
 
 | Command | What it does |
 |---|---|
 | `make adc` | runs the whole converter at tt and prints SNDR, SFDR, power and the common-mode error |
-| `make test` | everything CI runs: pytest, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | everything CI runs: pytest, the stage-1 layout, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make layout` | draws stage 1 into `build/layout` with Magic |
+| `make layout-plot` | renders `doc/stage1_layout.png` from that layout (KLayout's Python module, `$PYTHON_EXE`) |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed_corners.rst` |
 
-The project needs these tools on the machine: ngspice 45 with XSPICE and Icarus support (d_cosim), Icarus Verilog,
-Python 3 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that runs the
-benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off; `SIGNOFF OPEN` means that every miss stands in `signoff/pending` with its reason.
+The project needs these tools on the machine: ngspice 45 with XSPICE and Icarus support (d_cosim), Icarus
+Verilog, Magic, netgen, KLayout, Python 3 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command that runs the benches at every corner, checks the layout's DRC and LVS and holds each figure
+to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
+that every miss stands in `signoff/pending` with its reason.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file; leaves are signoff cells, stage1, stage2, stage3, flash and itaro_flip are parents |
-| `benches/` | ngspice decks, one figure set each |
+| `layout/` | one Magic script a stage-1 block, and `stage1.tcl`, which places and wires them |
+| `benches/` | ngspice decks, one figure set each, and the crossed corners |
 | `rtl/`, `tb/` | correction logic, and its d_cosim wrapper |
-| `tools/` | spectrum and waveform measurement (Python), tested in `tests/` |
-| `signoff/` | configuration, the copy of the specification's limits, and the pending list |
-| `doc/` | error budget, design review, design notes, and the two plots above |
+| `tools/` | spectrum and waveform measurement, the crossed-corner runner and the layout plot (Python), tested in `tests/` |
+| `tests/` | unit tests of the tools, their cases, and the planted faults that `signoff run` applies to a copy |
+| `signoff/` | configurations, the copy of the specification's limits, and the pending list |
+| `doc/` | error budget, design review, design notes, crossed corners, and the plots above |
 
-The plots are drawn by `tools/plot_adc.py` from the run folder of the `adc` bench (it needs the packages of
-`requirements-plot.txt`), for example
+The converter plots are drawn by `tools/plot_adc.py` from the run folder of the `adc` bench (it needs the packages
+of `requirements-plot.txt`), for example
 `python3 tools/plot_adc.py build/signoff/itaro_flip.sim.adc/spec/adc/tt --out doc --title "adc bench, tt, schematic (signoff sim)"`.

@@ -46,7 +46,7 @@ Settling
 The hold window runs from the rise of a hold phase to the fall of the next stage's early sampling phase. The clock
 generator gives 31.3 to 32.1 ns over the four corners (scratch clock bench with lumped loads, schematic), and the
 ``residue`` bench reads 31.7 ns at tt. On the extracted stage 1 the hold-phase loop closes at 83 MHz at tt
-(``ota1_loop``, against 101 MHz on the schematic, because the summing nodes carry about 85 fF of wiring each), a
+(``ota1_loop``, against 102 MHz on the schematic, because the summing nodes carry about 90 fF of wiring each), a
 time constant of about 1.9 ns, so the 31 ns window holds about 16 time constants after at most 2 ns of slewing
 (ota1 slews at 196 V/us into 1 pF in a scratch open-loop test). Linear settling error is therefore far below the
 0.8 mV allocation, and what remains of the residue error is static.

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while building the converter, with its cause and the fix. Figures are from the
-schematic, in the scratch or project bench named.
+schematic, in the scratch or project bench named, except where an entry says that stage 1 was extracted from its
+layout.
 
 Clock generator and switches
 ----------------------------

@@ -28,7 +28,7 @@ Xgate vg vg vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 * FIRST-STAGE SHORT
 * The output short alone leaves d1 and d2 apart by the pair's and loads' mismatch while sampling, and the
 * common-mode sense then reads that split as a common-mode error. Shorting them in the sample phase cuts it.
-Xdshort d1 ps d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdshort d1 ps d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: at 1 um it pulled stage 1's output common mode 6 mV low at ss_cold
 
 * SECOND STAGE
 Xdrv1 outp d1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18 $ 360 uA for PM and the rising slew

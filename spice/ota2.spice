@@ -36,7 +36,7 @@ Xsrc2 outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 * COMPENSATION
 Xzero1 d1 vdd z1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ wider than the 1/gm2 scaling, for PM at ss_cold
 Xzero2 d2 vdd z2 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 $ 0.28 pF, PM back above 60 deg with the comparator load of stage 3
+Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 $ 0.28 pF, PM 68 deg at ff_cold with the comparator load of stage 3
 Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8
 
 * REFRESH LEVEL

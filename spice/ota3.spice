@@ -36,7 +36,7 @@ Xsrc2 outn cmc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.5
 * COMPENSATION
 Xzero1 d1 vdd z1 vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xzero2 d2 vdd z2 vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ 0.22 pF, PM 68 deg at ff_cold with the comparator load of the next stage
+Xmiller1 z1 outp sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ 0.22 pF, PM 69 deg at ff_cold with the comparator load of the next stage
 Xmiller2 z2 outn sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
 * REFRESH LEVEL

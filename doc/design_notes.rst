@@ -224,7 +224,8 @@ and the kit's KLayout deck), LVS, the planted label fault and the ``pm_first_sta
 Notes on the drawing:
 
 - The caps1 array is six by four units with a ring of 16 dummies, whose plates are joined and tied to vss.
-  Every group of each side has its centroid at the array's centre, so the xp and xn wiring inside the array
+  Each side's Cs (its two halves on opposite corners) and its two Cf units have their centroid at the array's
+  centre, so the xp and xn wiring inside the array
   can't be exact mirror images; their collecting bars lie 2.2 um apart. From the array to the OTA the summing
   nodes are mirror images.
 - The follower devices of ota1 are drawn in fingers (Xfolin and Xfolout as six of 10 um, Xfolmir as two of 6 um,

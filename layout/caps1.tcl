@@ -10,9 +10,9 @@ proc caps1 {} {
     start_cell caps1
 
     # ARRAY
-    # Six columns by four rows of 100 fF units, the outer ring dummies. Every group of each side (Cs a, Cs b,
-    # the two Cf units) has its centroid at the array's centre, and the right half is the mirror image of the
-    # left with the two sides exchanged. The left half is flipped so that every bottom-plate strip faces out.
+    # Six columns by four rows of 100 fF units, the outer ring dummies. Each side's Cs (its a and b halves on
+    # opposite corners) and each side's two Cf units have their centroid at the array's centre, and the right
+    # half is the mirror image of the left with the two sides exchanged. The left half is flipped so that every bottom-plate strip faces out.
     set w 6.92
     set plate [expr {$w + 1.86}]
     set pitch_x [expr {$plate + 3.5}]

@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/rtl/correction_cosim.vvp
 
-.PHONY: all setup rtl layout layout-plot adc crossed test clean
+.PHONY: all setup rtl layout layout-plot adc crossed model-sweeps test clean
 
 all: rtl
 
@@ -40,6 +40,12 @@ adc: setup rtl
 # Each block's shortest bench at the crossed corners, outside CI; writes doc/crossed_corners.rst
 crossed: setup rtl
 	$(PYTHON) tools/crossed.py --jobs $(or $(JOBS),4)
+
+# The model at every corner, outside CI: SNDR against frequency and level and a code-density test. Characterises
+# each corner through signoff (about 4 minutes), then writes build/sweeps and the two plots in doc/.
+model-sweeps: setup rtl layout
+	$(PYTHON) model/sweeps.py
+	$(PYTHON) tools/plot_sweeps.py build/sweeps --out doc --title "model, make model-sweeps"
 
 test: setup rtl layout
 	$(PYTHON) -m pytest

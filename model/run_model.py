@@ -2,6 +2,8 @@
 
 import argparse
 import math
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,6 +22,21 @@ def build(folder):
     command = ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in SOURCES]
     subprocess.run(command, check=True)
     return image
+
+
+def characterise(folder):
+    """Runs the characterisation at the run's corner and sample into folder; returns its parameter file."""
+    folder.mkdir(exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    with open(folder / "characterise.log", "w") as log:
+        result = subprocess.run([sys.executable, str(ROOT / "model/characterise.py")], cwd=ROOT,
+                                env=environment, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RecordError(f"the characterisation failed (see {folder / 'characterise.log'})")
+    for line in (folder / "characterise.log").read_text().splitlines():
+        if re.fullmatch(r"\w+ = \S+", line.strip()):
+            print(line.strip())
+    return folder / "model_params.txt"
 
 
 def run(image, parameters, codes, frequency, amplitude, points, period, first=0, noise=False, seed=1,

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from spectrum import RecordError, analyse, main, read_codes
+from spectrum import RecordError, analyse, main, read_codes, sine_fit
 
 CASES = Path(__file__).parent / "cases"
 POINTS = 64
@@ -105,3 +105,28 @@ def test_command_refuses_fewer_codes_than_asked(tmp_path, capsys):
     path.write_text("1\n2\n3\n")
     assert main([str(path), "--bin", "1", "--points", "64"]) == 1
     assert "fewer than" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("phase", [-2.5, -0.3, 0.0, 0.4, 3.0])
+def test_sine_fit_returns_amplitude_phase_and_mean(phase):
+    amplitude, fitted, mean = sine_fit(127.5 + tone(19, 100, phase), 19)
+    assert amplitude == pytest.approx(100, abs=1e-9)
+    assert fitted == pytest.approx(phase, abs=1e-9)
+    assert mean == pytest.approx(127.5, abs=1e-9)
+
+
+def test_sine_fit_tells_a_half_amplitude_and_a_sign():
+    half, _, _ = sine_fit(127.5 + tone(19, 50), 19)
+    _, inverted, _ = sine_fit(127.5 - tone(19, 100), 19)
+    assert half == pytest.approx(50, abs=1e-9)
+    assert abs(inverted) == pytest.approx(math.pi, abs=1e-9)
+
+
+def test_sine_fit_ignores_other_tones_on_their_bins():
+    amplitude, phase, mean = sine_fit(130 + tone(19, 100, 0.7) + tone(3, 10) + tone(25, 5), 19)
+    assert (amplitude, phase, mean) == pytest.approx((100, 0.7, 130), abs=1e-9)
+
+
+def test_sine_fit_refuses_a_bin_outside_the_record():
+    with pytest.raises(RecordError):
+        sine_fit(127.5 + tone(19, 100), 40)

@@ -62,6 +62,23 @@ def analyse(codes, signal_bin, bits=8):
     return {"sndr_db": sndr, "sfdr_db": sfdr, "enob_bits": (sndr - 1.76) / 6.02}
 
 
+def sine_fit(codes, signal_bin):
+    """Amplitude, phase (rad) and mean of the sine a coherent record holds at signal_bin, by least squares.
+
+    The record is taken as mean + amplitude * sin(2 pi signal_bin n / N + phase), n counting from 0.
+    """
+    record = np.asarray(codes, dtype=float)
+    length = record.size
+    if record.ndim != 1 or length < 8:
+        raise RecordError(f"a record needs at least 8 codes, not {length}")
+    if not 0 < signal_bin < length / 2:
+        raise RecordError(f"the signal bin {signal_bin} lies outside 1 to {length // 2 - 1}")
+    angle = 2 * np.pi * signal_bin * np.arange(length) / length
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(length)])
+    (in_phase, quadrature, mean), *_ = np.linalg.lstsq(basis, record, rcond=None)
+    return math.hypot(in_phase, quadrature), math.atan2(quadrature, in_phase), mean
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", help="file of codes, one a line")

@@ -1,0 +1,95 @@
+"""Model against transistors on the typical 64-point record: the converter deck, the characterisation and the
+model with its noise off, on the same input; prints the SNDR difference with the offset and delay differences."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+
+from adc_record import main as read_record  # noqa: E402
+from run_model import build, characterise, run  # noqa: E402
+from spectrum import RecordError, analyse, read_codes, sine_fit  # noqa: E402
+
+PERIOD = 1 / 15e6
+CLOCK_START = 20e-9
+POINTS = 64
+SIGNAL_BIN = 19
+AMPLITUDE = 0.8 * 10 ** (-1 / 20)
+LSB = 1.6 / 256
+
+# The converter deck runs 74 cycles and its record is its last 64 codes. Five dclk edges of latency put the
+# sample taken in cycle 5 (cycles counted from 0 at the first clock edge) first in the record.
+FIRST_SAMPLE = 5
+
+
+def converter_deck(header, netlist):
+    """The converter bench's own deck, with the corner's header and netlist in place of its includes.
+
+    Stage 1 comes from the netlist (its extracted layout), so the deck's include of its schematic is dropped.
+    """
+    body = (ROOT / "benches/converter.inc").read_text()
+    body = "".join(line + "\n" for line in body.splitlines() if "spice/stage1.spice" not in line)
+    body = body.replace("$ROOT", str(ROOT)).replace(".control\n", ".control\nset num_threads=1\n", 1)
+    deck = (ROOT / "benches/adc.sp").read_text().splitlines()
+    title, rest = deck[0], "\n".join(deck[1:]) + "\n"
+    if ".include converter.inc" not in rest:
+        raise RecordError("benches/adc.sp no longer includes converter.inc")
+    rest = rest.replace(".include converter.inc\n", body)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def run_converter(folder):
+    deck = folder / "converter.sp"
+    deck.write_text(converter_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    with open(folder / "converter.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RecordError(f"the converter deck failed (see {folder / 'converter.log'})")
+    status = read_record([str(folder), "--period", repr(PERIOD), "--clock-start", repr(CLOCK_START),
+                          "--vdd", os.environ["SIGNOFF_VDD"], "--fill-cycles", "0"])
+    if status != 0:
+        raise RecordError("the converter's record could not be read")
+    return read_codes(folder / "record.txt")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        parameters = characterise(folder / "characterisation")
+        model = run(build(folder), parameters, folder / "model_codes.txt", SIGNAL_BIN / (POINTS * PERIOD),
+                    AMPLITUDE, POINTS, PERIOD, first=FIRST_SAMPLE, clock_start=CLOCK_START)
+        transistor = run_converter(folder)
+        if transistor.size != POINTS:
+            raise RecordError(f"the converter's record holds {transistor.size} codes, not {POINTS}")
+        model_figures = analyse(model, SIGNAL_BIN)
+        transistor_figures = analyse(transistor, SIGNAL_BIN)
+        _, model_phase, model_mean = sine_fit(model, SIGNAL_BIN)
+        _, transistor_phase, transistor_mean = sine_fit(transistor, SIGNAL_BIN)
+    except (RecordError, subprocess.CalledProcessError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # A later sample has a larger phase, so the transistors lag the model by the phase difference.
+    lag = math.remainder(model_phase - transistor_phase, 2 * math.pi) / (2 * math.pi * SIGNAL_BIN / (POINTS * PERIOD))
+    figures = {
+        "sndr_transistor_db": transistor_figures["sndr_db"],
+        "sndr_model_db": model_figures["sndr_db"],
+        "delta_db": abs(model_figures["sndr_db"] - transistor_figures["sndr_db"]),
+        "offset_transistor_lsb": transistor_mean - 127.5,
+        "offset_model_lsb": model_mean - 127.5,
+        "offset_difference_lsb": abs(model_mean - transistor_mean),
+        "delay_difference_ps": abs(lag) * 1e12,
+        "codes_differing": int((model != transistor).sum()),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

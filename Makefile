@@ -44,6 +44,7 @@ crossed: setup rtl
 # The model at every corner, outside CI: SNDR against frequency and level and a code-density test. Characterises
 # each corner through signoff (about 4 minutes), then writes build/sweeps and the two plots in doc/.
 model-sweeps: setup rtl layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	$(PYTHON) model/sweeps.py
 	$(PYTHON) tools/plot_sweeps.py build/sweeps --out doc --title "model, make model-sweeps"
 

@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/rtl/correction_cosim.vvp
 
-.PHONY: all setup rtl layout layout-plot adc crossed test clean
+.PHONY: all setup rtl layout layout-plot adc crossed flow correction-reset correction-bench test clean
 
 all: rtl
 
@@ -16,6 +16,23 @@ rtl: $(COSIM)
 $(COSIM): rtl/correction.sv tb/correction_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ tb/correction_cosim.sv rtl/correction.sv
+
+# Logic benches and flow, run in signoff's own folder when signoff starts them
+SIM_DIR = $(or $(SIGNOFF_DIR),build/sim)
+FLOW_DIR = $(or $(SIGNOFF_DIR),build/flow)
+
+correction-reset:
+	mkdir -p $(SIM_DIR)
+	iverilog -g2012 -o $(SIM_DIR)/correction_reset.vvp tb/correction_reset.sv rtl/correction.sv
+	vvp -n $(SIM_DIR)/correction_reset.vvp
+
+correction-bench:
+	mkdir -p $(SIM_DIR)
+	iverilog -g2012 -o $(SIM_DIR)/correction_bench.vvp tb/correction_bench.sv model/pipeline.sv rtl/correction.sv
+	vvp -n $(SIM_DIR)/correction_bench.vvp
+
+flow:
+	flow/run.sh $(FLOW_DIR)
 
 # The stage-1 core, drawn by Magic from the kit's generators into build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

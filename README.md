@@ -57,7 +57,7 @@ harmonics of the input near 56 to 58 dBc, and the comparator offset sigma is abo
 Both rows are met, and both are open points for the next revision of the layout (see `doc/design_notes.rst`).
 
 Rows of the specification not met or not built yet are listed, with their reasons, in `signoff/pending`; CI
-prints that list after every run. The real-number model and the checks of the correction logic are among them.
+prints that list after every run. The rows of the real-number model are among them.
 The same benches at eight crossed corners (`make crossed`, schematic) are in `doc/crossed_corners.rst`, and
 none of them missed a limit.
 
@@ -66,6 +66,13 @@ minutes on one thread at tt, ss_hot and ss_cold and 28.3 minutes at ff_cold, wit
 side on an 8-core machine. At 20 MS/s (82 cycles) it took 14.4 to 16.0 and 30.6 minutes. The whole CI run took
 2,028 s. The clock generator's edges and the Newton iterations at -40 C bound that time (the converter transient
 entry in `doc/design_notes.rst`).
+
+The correction logic (51 registers) goes through the kit's stock ORFS flow on sky130hd (`make flow`, about
+3 minutes on one core). In `signoff sim`, timed on the routed netlist at the slow (ss, 1.60 V, -40 C) and fast
+(ff, 1.95 V, -40 C) Liberty views with a 5 % derate, its worst setup slack is 25.6 ns at 15 MS/s and 17.2 ns at
+20 MS/s, its worst hold slack is 0.11 ns, and routing leaves no DRC or antenna violation. The testbench around
+the model checks 4,287 codes with no failure, on the RTL and on the routed netlist alike, and counts 1,974
+failures with the planted logic fault (stage 2 added one register early). The reset test finds no unknown output.
 
 ![Output spectrum at tt](doc/adc_spectrum.png)
 
@@ -85,10 +92,12 @@ logic's simulation model and draw the stage-1 layout from source):
 | `make layout` | draws stage 1 into `build/layout` with Magic |
 | `make layout-plot` | renders `doc/stage1_layout.png` from that layout (KLayout's Python module, `$PYTHON_EXE`) |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed_corners.rst` |
+| `make flow` | places and routes the correction logic into `build/flow`, then prints its slacks, violations and gate-level failures |
+| `make correction-bench`, `make correction-reset` | the logic's testbench around the model and its reset test, in Icarus |
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and Icarus support (d_cosim), Icarus
-Verilog, Magic, netgen, KLayout, Python 3 with pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
-the sign-off command that runs the benches at every corner, checks the layout's DRC and LVS and holds each figure
+Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (Yosys, OpenROAD), Python 3 with
+pip, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that runs the benches at every corner, checks the layout's DRC and LVS and holds each figure
 to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that every miss stands in `signoff/pending` with its reason.
 
@@ -99,7 +108,8 @@ that every miss stands in `signoff/pending` with its reason.
 | `spice/` | one hand-written subcircuit a file; leaves are signoff cells, stage1, stage2, stage3, flash and itaro_flip are parents |
 | `layout/` | one Magic script a stage-1 block, and `stage1.tcl`, which places and wires them |
 | `benches/` | ngspice decks, one figure set each, and the crossed corners |
-| `rtl/`, `tb/` | correction logic, and its d_cosim wrapper |
+| `rtl/`, `tb/` | correction logic, its d_cosim wrapper, its testbench around the model and its reset test |
+| `flow/` | ORFS configuration, SDC and the script that runs the flow, times the routed block and simulates its netlist |
 | `tools/` | spectrum and waveform measurement, the crossed-corner runner and the layout plot (Python), tested in `tests/` |
 | `tests/` | unit tests of the tools, their cases, and the planted faults that `signoff run` applies to a copy |
 | `signoff/` | configurations, the copy of the specification's limits, and the pending list |

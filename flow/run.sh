@@ -1,5 +1,5 @@
 #!/bin/bash
-# Usage: flow/run.sh WORK_DIR. Works on a copy of the sources in WORK_DIR, so the repository is never written.
+# Works on a copy of the sources in the folder given as its argument, so the repository is never written.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -2,6 +2,7 @@
 4096-point record, and DNL and INL from a code-density test. Characterises each corner through signoff first."""
 
 import argparse
+import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -56,6 +57,63 @@ def sweep(corner, folder):
                 FULL_SCALE * DENSITY_OVERDRIVE, DENSITY_POINTS, PERIOD, noise=True)
     dnl, inl = dnl_inl(codes)
     return rows, dnl, inl
+
+
+# Parameters of each error in the budget; the model runs with one group characterised and the rest ideal.
+BUDGET_GROUPS = {
+    "noise (kT/C and OTA, .noise estimate)": ["ota_noise_v", "ktc_noise_v"],
+    "input tracking (delay against level)": ["sample_time_s", "track_delay_low_s", "track_delay_mid_s",
+                                             "track_delay_high_s"],
+    "finite gain, capacitor ratio and OTA nonlinearity": ["gain", "dac_gain", "cubic", "vref_v"],
+    "incomplete settling": ["settle"],
+    "stage offsets": ["offset_v"],
+    "comparator and flash thresholds": ["threshold_high_v", "threshold_low_v", "flash_threshold_high_v",
+                                        "flash_threshold_mid_v", "flash_threshold_low_v"],
+}
+
+
+def ideal_parameters(values):
+    """The same names with every value ideal."""
+    ideal = {}
+    for name in values:
+        field = name.split("_", 1)[1] if name.startswith("stage") else name
+        ideal[name] = {"gain": 2.0, "dac_gain": 1.0, "threshold_high_v": 0.2, "threshold_low_v": -0.2,
+                       "vref_v": 0.8, "flash_threshold_high_v": 0.4, "flash_threshold_low_v": -0.4}.get(field, 0.0)
+    return ideal
+
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    return values
+
+
+def error_budget(corner, folder):
+    """Input-referred error power of each group at 7.5 MHz, -1 dBFS, on the 4096-point record, V^2."""
+    values = read_parameters(RUN_FOLDER / corner / "characterisation/model_params.txt")
+    image = build(folder)
+    signal = (FULL_SCALE * 10 ** (-1 / 20)) ** 2 / 2
+
+    def error_power(chosen, noise):
+        parameters = folder / "budget_params.txt"
+        mixed = ideal_parameters(values)
+        for name in values:
+            if any(name == field or name.endswith("_" + field) for field in chosen):
+                mixed[name] = values[name]
+        parameters.write_text("".join(f"{name} {value!r}\n" for name, value in mixed.items()))
+        codes = run(image, parameters, folder / "codes.txt", LEVEL_BIN / (POINTS * PERIOD),
+                    FULL_SCALE * 10 ** (-1 / 20), POINTS, PERIOD, noise=noise)
+        return signal * 10 ** (-analyse(codes, LEVEL_BIN)["sndr_db"] / 10)
+
+    quantization = error_power([], False)
+    rows = [("quantization (ideal 8-bit model)", quantization)]
+    for label, fields in BUDGET_GROUPS.items():
+        rows.append((label, error_power(fields, "ota_noise_v" in fields) - quantization))
+    every = [field for fields in BUDGET_GROUPS.values() for field in fields]
+    rows.append(("all together", error_power(every, True) - quantization))
+    return rows
 
 
 def write_tables(results, folder):
@@ -119,6 +177,13 @@ def main(argv=None):
                   f"{DENSITY_POINTS} code-density samples", flush=True)
             results[corner] = sweep(corner, folder / corner)
         write_tables(results, folder)
+        with open(folder / "error_budget.csv", "w", newline="") as out:
+            table = csv.writer(out)
+            table.writerow(["corner", "error", "power_v2"])
+            for corner in CORNERS:
+                print(f"error budget at {corner}: one model run for each group of parameters", flush=True)
+                table.writerows([corner, label, f"{power:.3e}"] for label, power in
+                                error_budget(corner, folder / corner))
     except (RecordError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -57,7 +57,7 @@ cl2 l2 0 114f
 .save v(p1e) v(p2) v(p2e) v(half) v(inp) v(inn) v(inp_s) v(inn_s) v(r1p) v(r1n) v(refp_s) v(refn_s) v(b1h) v(b1l)
 + v(vdd)
 .option reltol=1e-4
-.tran 0.1n {tclk+9.5*period} uic
+.tran 0.1n {tclk+8.5*period} uic
 
 .control
 run

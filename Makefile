@@ -3,7 +3,8 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/rtl/correction_cosim.vvp
 
-.PHONY: all setup rtl layout layout-plot adc crossed model-sweeps flow correction-reset correction-bench test clean
+.PHONY: all setup rtl layout layout-plot adc crossed model-sweeps datasheet-runs flow correction-reset correction-bench test
+.PHONY: clean
 
 all: rtl
 
@@ -64,6 +65,17 @@ model-sweeps: setup rtl layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	$(PYTHON) model/sweeps.py
 	$(PYTHON) tools/plot_sweeps.py build/sweeps --out doc --title "model, make model-sweeps"
+
+# Supply power by block and the first-stage residue transfer at tt on the extracted stage 1, outside CI, then
+# doc/residue_transfer.png from the transfer table
+TRANSFER_RUN := build/signoff/datasheet.sim.residue_transfer/spec/residue_transfer/tt
+
+datasheet-runs: setup layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	signoff sim benches/datasheet.toml power --corner tt
+	signoff sim benches/datasheet.toml residue_transfer --corner tt
+	$(PYTHON) tools/plot_residue_transfer.py $(TRANSFER_RUN) --out doc/residue_transfer.png \
+		--title "residue_transfer, tt, extracted stage 1"
 
 test: setup rtl layout
 	$(PYTHON) -m pytest

@@ -80,6 +80,36 @@ failures with the planted logic fault (stage 2 added one register early). The re
 
 ![Stage-1 layout, 174.2 x 249.0 um](doc/stage1_layout.png)
 
+### Power by block and residue transfer
+
+`make datasheet-runs` runs two benches of `benches/datasheet.toml` at tt on the extracted stage 1, outside CI.
+The power bench repeats the top level with a supply source for each block and averages the last 20 of 30 cycles
+of the same converter run (5.7 minutes on one thread).
+
+| Block | Power at tt |
+|---|---|
+| clock_gen | 0.39 mW |
+| bias_gen, with the 10 uA ibias drawn from vdd | 0.09 mW |
+| Stage 1 | 1.85 mW |
+| Stage 2 | 1.03 mW |
+| Stages 3 to 6 | 2.85 mW (0.71 to 0.72 mW each) |
+| Flash | 0.04 mW |
+| References (refp, refn and vcm) | 0.01 mW |
+| Sum | 6.26 mW |
+
+The sum (6.2599 mW) matches the 6.26 mW of the `adc` bench to within its rounding, less than 0.1 %, although it
+averages 20 cycles instead of 64. The six stages take 92 % of it. The references refn and vcm take in a little
+power (2.6 and 1.0 uW), which the sum counts as negative.
+
+The residue transfer bench drives stage 1, loaded by stage 2, with a staircase of 40 levels from -0.8 to +0.8 V
+and reads the residue at the end of each hold window (3.6 minutes). On the outer branches the residue stays within
+0.54 mV of 2x - D Vref. The middle branch (D = 0) sits 2.8 to 3.2 mV low, while the schematic keeps every branch
+within 0.67 mV, so the offset comes from the layout. The residue therefore steps by 2.5 and 3.4 mV at -Vref/4
+and +Vref/4, about 0.2 and 0.3 LSB referred to the input. Redundancy corrects the comparators' thresholds but not
+such an error of the DAC level, and the `residue` row, read at full-scale steps alone, does not see it.
+
+![First-stage residue transfer at tt, extracted stage 1](doc/residue_transfer.png)
+
 ## Use
 
 Two commands do all the set-up on a fresh machine (they install the Python packages, build the correction
@@ -91,6 +121,7 @@ logic's simulation model and draw the stage-1 layout from source):
 | `make test` | everything CI runs: pytest, the stage-1 layout, then `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make layout` | draws stage 1 into `build/layout` with Magic |
 | `make layout-plot` | renders `doc/stage1_layout.png` from that layout (KLayout's Python module, `$PYTHON_EXE`) |
+| `make datasheet-runs` | power by block and the first-stage residue transfer at tt, outside CI, and `doc/residue_transfer.png` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed_corners.rst` |
 | `make flow` | places and routes the correction logic into `build/flow`, then prints its slacks, violations and gate-level failures |
 | `make correction-bench`, `make correction-reset` | the logic's testbench around the model and its reset test, in Icarus |
@@ -107,7 +138,7 @@ that every miss stands in `signoff/pending` with its reason.
 |---|---|
 | `spice/` | one hand-written subcircuit a file; leaves are signoff cells, stage1, stage2, stage3, flash and itaro_flip are parents |
 | `layout/` | one Magic script a stage-1 block, and `stage1.tcl`, which places and wires them |
-| `benches/` | ngspice decks, one figure set each, and the crossed corners |
+| `benches/` | ngspice decks, one figure set each, the crossed corners and the datasheet runs |
 | `rtl/`, `tb/` | correction logic, its d_cosim wrapper, its testbench around the model and its reset test |
 | `flow/` | ORFS configuration, SDC and the script that runs the flow, times the routed block and simulates its netlist |
 | `tools/` | spectrum and waveform measurement, the crossed-corner runner and the layout plot (Python), tested in `tests/` |

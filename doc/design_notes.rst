@@ -722,3 +722,52 @@ point at tt and 7.2 at ff_cold, where the iterations at -40 C are intrinsic to t
 took 89 s a sample (``comparator_offset``, stage 1 extracted), 51 s (``flash_thresholds``) and 30 s
 (``common_mode``) in the same run, and the whole CI run 2,028 s.
 
+
+Model characterisation
+----------------------
+
+The bench ``characterise`` (``model/characterise.py``) runs three transient decks and three noise decks at the
+corner and writes ``model_params.txt`` into its run folder. Figures below are from ``signoff sim
+signoff/itaro_flip.toml characterise`` on the extracted stage 1.
+
+- **One deck or three.** The first deck held all four chains (stages 1 and 2, two pairs of stage3 cells, stage 6
+  with the flash) on one clock generator. Every time point then solved the whole matrix for the edges and search
+  steps of all four chains, and its transient took 342 s at tt against 292 s in all for three decks without KLU,
+  each with its own clock generator and the rest of the converter lumped on it. Without signoff's start-up file
+  (``ngbehavior=hsa``) ngspice's subcircuit expansion also grew with the square of the device count (1.2, 2.8, 7.6
+  and 31 s for one, two, four and eight stage3 cells) and took 80 s for the single deck.
+- **KLU on the stage3 decks.** With KLU the deck of stages 3 to 6 had not finished after 10 minutes, against 95 s
+  without it, and the flash deck took 173 s against 44 s with 4.6 times the Newton iterations. A 1 Gohm leak in
+  place of 1 Tohm on the search integrators changed nothing. On the stage-1 deck KLU needs the same iterations and
+  runs in 101 s against 153 s, but at reltol 1e-4 it stopped that deck at 1.06 us on a timestep too small at the
+  clock source. Only the stage-1 deck at the converter's settings uses KLU.
+- **Stage-1 offset depends on D.** At tt the extracted stage 1 has a residue offset of -3.04 mV for D = 0 and
+  -0.18 mV for D = +-1 (the pairs of points at +-0.1 V and at +-0.2 V). The model has one offset a stage, so the
+  fit leaves 1.3 mV rms of misfit on stage 1, against 45 uV or less on the schematic stages. The tracking delays
+  are referred to the static points of their own decision with their own offset. Against the common fit they
+  would read 733, 793 and 736 ps in place of 759, 782 and 762 ps.
+- **Tracking delay.** The effective stage-1 sample lags the fall of p1e by 0.76 to 0.78 ns at tt and 0.92 to
+  0.94 ns at ss_hot, for the driven input. About 0.55 ns of it is the lag of the input pins behind the driven
+  input (200 ohm into about 2.7 pF a side while tracking), and the rest comes from the switch network and the
+  top-plate switch, which opens below the vdd/2 crossing of p1e.
+- **Settling.** At the end of every hold window the last of the three readings 2 ns apart moves by less than
+  ngspice's own tolerance on a node (reltol times the residue, plus 1 uV), at the converter's settings and at
+  reltol 1e-4, so every settle parameter reads 0. The tails are real but small: after a full-scale step at tt the
+  last 2 ns move stage 1 by 24 to 27 uV, decaying by a factor of 6, and stages 4 and 6 (stage3 cells into
+  150 fF) by 32 to 34 uV, decaying by a factor of 2, which leaves about 35 uV (5e-5 of the residue). Both
+  settings give these steps within 5 uV.
+
+Run times on one thread, the decks one after another:
+
+=====================================  ==========  ==========  =========================
+Run                                    tt          ss_hot      ss_hot, mismatch sample
+=====================================  ==========  ==========  =========================
+Converter's settings (default)         4.3 min     3.9 min     4.2 min
+reltol 1e-4, 0.1 ns cap (``--tight``)  14.5 min
+=====================================  ==========  ==========  =========================
+
+The two settings agree within 8.5e-6 on stage 1's gain, 1.0e-4 on the other gains, 20 uV on every offset,
+0.08 mV on every threshold and 2 ps on the tracking delays. The cubic terms, which the fit finds least well, move
+by up to 3.5e-4 (stages 4 and 6). The sampling instant differs by 35 ps (34.752 ns against 34.717 ns), more than
+the 20 ps that the agreement bench allows, so the model should take its sampling instant from a run at the same
+settings as the converter transient that it is compared with.

@@ -100,6 +100,7 @@ that every miss stands in `signoff/pending` with its reason.
 | `layout/` | one Magic script a stage-1 block, and `stage1.tcl`, which places and wires them |
 | `benches/` | ngspice decks, one figure set each, and the crossed corners |
 | `rtl/`, `tb/` | correction logic, and its d_cosim wrapper |
+| `model/` | the characterisation script that takes the real-number model's parameters from the block decks (bench `characterise`) |
 | `tools/` | spectrum and waveform measurement, the crossed-corner runner and the layout plot (Python), tested in `tests/` |
 | `tests/` | unit tests of the tools, their cases, and the planted faults that `signoff run` applies to a copy |
 | `signoff/` | configurations, the copy of the specification's limits, and the pending list |

@@ -141,6 +141,7 @@ that every miss stands in `signoff/pending` with its reason.
 | `benches/` | ngspice decks, one figure set each, the crossed corners and the datasheet runs |
 | `rtl/`, `tb/` | correction logic, its d_cosim wrapper, its testbench around the model and its reset test |
 | `flow/` | ORFS configuration, SDC and the script that runs the flow, times the routed block and simulates its netlist |
+| `model/` | the real-number model (SystemVerilog), its characterisation script, the model and agreement benches and the model sweeps |
 | `tools/` | spectrum and waveform measurement, the crossed-corner runner and the layout plot (Python), tested in `tests/` |
 | `tests/` | unit tests of the tools, their cases, and the planted faults that `signoff run` applies to a copy |
 | `signoff/` | configurations, the copy of the specification's limits, and the pending list |

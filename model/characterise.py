@@ -69,7 +69,8 @@ PARAMETER_NAMES = (
     + [
         f"stage{k}_{name}"
         for k in range(1, 7)
-        for name in ("gain", "cubic", "dac_gain", "offset_v", "settle", "threshold_high_v", "threshold_low_v",
+        for name in ("gain", "cubic", "dac_gain", "offset_v", "mid_offset_v", "settle", "threshold_high_v",
+                     "threshold_low_v",
                      "ota_noise_v", "ktc_noise_v")
     ]
     + ["flash_threshold_high_v", "flash_threshold_mid_v", "flash_threshold_low_v"]
@@ -350,13 +351,14 @@ def aitken(readings, resolution):
 
 
 def fit_stage(x, residue, decision, vref):
-    """G, C, Gdac, offset and the rms misfit of residue = G x + C x^3 - Gdac D vref + offset, by least squares."""
+    """G, C, Gdac, offset, the middle branch's further offset and the rms misfit of
+    residue = G x + C x^3 - Gdac D vref + offset + (mid offset where D = 0), by least squares."""
     x = np.asarray(x, dtype=float)
     residue = np.asarray(residue, dtype=float)
     decision = np.asarray(decision, dtype=float)
-    if not (x.size == residue.size == decision.size) or x.size < 6:
-        raise CharacterisationError(f"{x.size} points are too few for a four-term fit")
-    matrix = np.column_stack([x, x ** 3, -decision * vref, np.ones_like(x)])
+    if not (x.size == residue.size == decision.size) or x.size < 7:
+        raise CharacterisationError(f"{x.size} points are too few for a five-term fit")
+    matrix = np.column_stack([x, x ** 3, -decision * vref, np.ones_like(x), (decision == 0).astype(float)])
     scale = np.linalg.norm(matrix, axis=0)
     if np.any(scale == 0):
         raise CharacterisationError("a fit column is all zero (no spread of x or of D)")
@@ -366,9 +368,9 @@ def fit_stage(x, residue, decision, vref):
     if not condition < CONDITION_LIMIT:
         raise CharacterisationError(f"the fit is ill-conditioned (condition {condition:.3g})")
     solution, *_ = np.linalg.lstsq(normalised, residue, rcond=None)
-    gain, cubic, dac_gain, offset = solution / scale
+    gain, cubic, dac_gain, offset, mid_offset = solution / scale
     misfit = residue - matrix @ (solution / scale)
-    return gain, cubic, dac_gain, offset, float(np.sqrt(np.mean(misfit ** 2)))
+    return gain, cubic, dac_gain, offset, mid_offset, float(np.sqrt(np.mean(misfit ** 2)))
 
 
 def invert_stage(residue, decision, vref, gain, cubic, dac_gain, offset):
@@ -564,7 +566,7 @@ def characterise(results, noise_rms_by_cell, temperature):
         settled = [p["settled"] for p in points]
         decision = [p["decision"] for p in points]
         try:
-            gain, cubic, dac_gain, offset, misfit = fit_stage(x, settled, decision, vref)
+            gain, cubic, dac_gain, offset, mid_offset, misfit = fit_stage(x, settled, decision, vref)
         except CharacterisationError as error:
             raise CharacterisationError(f"stage {stage}: {error}") from None
         full_scale = [p for p in results["stages"][stage] if p["kind"] == "level" and abs(p["item"]) == FULL_SCALE]
@@ -579,6 +581,7 @@ def characterise(results, noise_rms_by_cell, temperature):
             f"stage{stage}_cubic": cubic,
             f"stage{stage}_dac_gain": dac_gain,
             f"stage{stage}_offset_v": offset,
+            f"stage{stage}_mid_offset_v": mid_offset,
             f"stage{stage}_settle": settle,
             f"stage{stage}_ota_noise_v": noise_rms_by_cell[cell] / gain,
             f"stage{stage}_ktc_noise_v": math.sqrt(2 * BOLTZMANN * (temperature + 273.15)
@@ -708,6 +711,7 @@ def main(argv=None):
     for k in range(1, 7):
         print(f"stage{k}_gain = {parameters[f'stage{k}_gain']:.5f}")
         print(f"stage{k}_offset_mv = {1e3 * parameters[f'stage{k}_offset_v']:.3f}")
+        print(f"stage{k}_mid_offset_mv = {1e3 * parameters[f'stage{k}_mid_offset_v']:.3f}")
         print(f"stage{k}_threshold_high_mv = {1e3 * parameters[f'stage{k}_threshold_high_v']:.1f}")
         print(f"stage{k}_threshold_low_mv = {1e3 * parameters[f'stage{k}_threshold_low_v']:.1f}")
     for side in ("high", "mid", "low"):

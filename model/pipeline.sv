@@ -14,6 +14,7 @@ module pipeline (
     real cubic [1:6];
     real dac_gain [1:6];
     real offset [1:6];
+    real mid_offset [1:6];         // further offset of the middle branch, D = 0
     real settle [1:6];
     real threshold_high [1:6];
     real threshold_low [1:6];
@@ -28,6 +29,7 @@ module pipeline (
             cubic[k] = 0.0;
             dac_gain[k] = 1.0;
             offset[k] = 0.0;
+            mid_offset[k] = 0.0;
             settle[k] = 0.0;
             threshold_high[k] = 0.2;
             threshold_low[k] = -0.2;
@@ -40,7 +42,9 @@ module pipeline (
 
     // STAGE TRANSFER
     function automatic real residue(int k, real x, int d);
-        return (gain[k] * x + cubic[k] * x * x * x - dac_gain[k] * d * vref + offset[k]) * (1.0 - settle[k]);
+        real level;
+        level = dac_gain[k] * d * vref - offset[k] - ((d == 0) ? mid_offset[k] : 0.0);
+        return (gain[k] * x + cubic[k] * x * x * x - level) * (1.0 - settle[k]);
     endfunction
 
     function automatic real gaussian();
@@ -107,7 +111,7 @@ module pipeline (
 
     // CHARACTERISATION
     // Reads the name and value pairs of a parameter file; every name must be known and every one present.
-    localparam int PARAMETER_COUNT = 2 + 3 + 6 * 9 + 3;   // vref, sampling instant, track delays, stages, flash
+    localparam int PARAMETER_COUNT = 2 + 3 + 6 * 10 + 3;   // vref, sampling instant, track delays, stages, flash
 
     real ota_noise [1:6];
     real ktc_noise [1:6];
@@ -152,6 +156,7 @@ module pipeline (
             else if (field == "cubic") cubic[k] = value;
             else if (field == "dac_gain") dac_gain[k] = value;
             else if (field == "offset_v") offset[k] = value;
+            else if (field == "mid_offset_v") mid_offset[k] = value;
             else if (field == "settle") settle[k] = value;
             else if (field == "threshold_high_v") threshold_high[k] = value;
             else if (field == "threshold_low_v") threshold_low[k] = value;

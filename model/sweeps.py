@@ -66,7 +66,7 @@ BUDGET_GROUPS = {
                                              "track_delay_high_s"],
     "finite gain, capacitor ratio and OTA nonlinearity": ["gain", "dac_gain", "cubic", "vref_v"],
     "incomplete settling": ["settle"],
-    "stage offsets": ["offset_v"],
+    "stage offsets and the middle DAC level": ["offset_v", "mid_offset_v"],
     "comparator and flash thresholds": ["threshold_high_v", "threshold_low_v", "flash_threshold_high_v",
                                         "flash_threshold_mid_v", "flash_threshold_low_v"],
 }

@@ -10,34 +10,44 @@ GAIN = 1.9912
 CUBIC = -0.0135
 DAC_GAIN = 0.9968
 OFFSET = 2.4e-3
+MID_OFFSET = -3.1e-3
 VREF = 0.8
 
 
 def synthetic_stage():
     x = np.array([-0.79, -0.65, -0.4, -0.21, -0.19, -0.1, 0.0, 0.1, 0.19, 0.21, 0.4, 0.65, 0.79])
     decision = np.where(x > 0.2, 1, np.where(x < -0.2, -1, 0))
-    residue = GAIN * x + CUBIC * x ** 3 - DAC_GAIN * decision * VREF + OFFSET
+    residue = GAIN * x + CUBIC * x ** 3 - DAC_GAIN * decision * VREF + OFFSET + MID_OFFSET * (decision == 0)
     return x, residue, decision
 
 
 def test_fit_recovers_a_known_stage():
-    gain, cubic, dac_gain, offset, misfit = fit_stage(*synthetic_stage(), VREF)
+    gain, cubic, dac_gain, offset, mid_offset, misfit = fit_stage(*synthetic_stage(), VREF)
     assert gain == pytest.approx(GAIN, abs=1e-9)
     assert cubic == pytest.approx(CUBIC, abs=1e-9)
     assert dac_gain == pytest.approx(DAC_GAIN, abs=1e-9)
     assert offset == pytest.approx(OFFSET, abs=1e-12)
+    assert mid_offset == pytest.approx(MID_OFFSET, abs=1e-12)
     assert misfit < 1e-12
+
+
+def test_fit_puts_a_middle_branch_shift_in_the_mid_offset_alone():
+    x, residue, decision = synthetic_stage()
+    _, _, dac_gain, offset, mid_offset, _ = fit_stage(x, residue + 0.002 * (decision == 0), decision, VREF)
+    assert mid_offset == pytest.approx(MID_OFFSET + 0.002, abs=1e-12)
+    assert offset == pytest.approx(OFFSET, abs=1e-12)
+    assert dac_gain == pytest.approx(DAC_GAIN, abs=1e-9)
 
 
 def test_fit_tells_dac_gain_from_gain():
     x, residue, decision = synthetic_stage()
-    _, _, dac_gain, _, _ = fit_stage(x, residue + 0.01 * decision * VREF, decision, VREF)
+    _, _, dac_gain, _, _, _ = fit_stage(x, residue + 0.01 * decision * VREF, decision, VREF)
     assert dac_gain == pytest.approx(DAC_GAIN - 0.01, abs=1e-9)
 
 
 def test_swapped_decision_sign_turns_the_dac_gain_over():
     x, residue, decision = synthetic_stage()
-    _, _, dac_gain, _, _ = fit_stage(x, residue, -decision, VREF)
+    _, _, dac_gain, _, _, _ = fit_stage(x, residue, -decision, VREF)
     assert dac_gain == pytest.approx(-DAC_GAIN, abs=1e-9)
 
 
@@ -56,7 +66,8 @@ def test_fit_on_too_few_points_fails():
 def test_inversion_returns_the_input():
     x, residue, decision = synthetic_stage()
     for value, r, d in zip(x, residue, decision):
-        assert invert_stage(r, d, VREF, GAIN, CUBIC, DAC_GAIN, OFFSET) == pytest.approx(value, abs=1e-12)
+        level_offset = OFFSET + MID_OFFSET * (d == 0)
+        assert invert_stage(r, d, VREF, GAIN, CUBIC, DAC_GAIN, level_offset) == pytest.approx(value, abs=1e-12)
 
 
 def test_aitken_extrapolates_a_geometric_settling():

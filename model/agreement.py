@@ -1,7 +1,7 @@
 """Model against transistors on the typical 64-point record: the converter deck, the characterisation and the
 model with its noise off, on the same input; prints the SNDR difference with the offset and delay differences."""
 
-import math
+import contextlib
 import os
 import subprocess
 import sys
@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import numpy as np  # noqa: E402
+
+from adc_record import falling_edges, read_table  # noqa: E402
 from adc_record import main as read_record  # noqa: E402
 from run_model import build, characterise, run  # noqa: E402
 from spectrum import RecordError, analyse, read_codes, sine_fit  # noqa: E402
@@ -20,7 +23,6 @@ CLOCK_START = 20e-9
 POINTS = 64
 SIGNAL_BIN = 19
 AMPLITUDE = 0.8 * 10 ** (-1 / 20)
-LSB = 1.6 / 256
 
 # The converter deck runs 74 cycles and its record is its last 64 codes. Five dclk edges of latency put the
 # sample taken in cycle 5 (cycles counted from 0 at the first clock edge) first in the record.
@@ -50,11 +52,72 @@ def run_converter(folder):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RecordError(f"the converter deck failed (see {folder / 'converter.log'})")
-    status = read_record([str(folder), "--period", repr(PERIOD), "--clock-start", repr(CLOCK_START),
-                          "--vdd", os.environ["SIGNOFF_VDD"], "--fill-cycles", "0"])
+    # The record's own figures go to a file, so that only the comparison is printed as this bench's figures.
+    with open(folder / "converter_figures.txt", "w") as figures, contextlib.redirect_stdout(figures):
+        status = read_record([str(folder), "--period", repr(PERIOD), "--clock-start", repr(CLOCK_START),
+                              "--vdd", os.environ["SIGNOFF_VDD"], "--fill-cycles", "0"])
     if status != 0:
         raise RecordError("the converter's record could not be read")
     return read_codes(folder / "record.txt")
+
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    return values
+
+
+def sampling_delay_difference(folder, parameters, vdd):
+    """Mean of (the converter's effective stage-1 sampling instant - the model's) over the record, in s.
+
+    The converter's instant is where the driven sine equals the input that stage 1's residue stands for, taken
+    through the characterised stage-1 transfer, with the residue read 31 ns into the hold phase as the
+    characterisation reads it. Samples near the sine's peaks, where a time has no resolution, are left out.
+    """
+    values = read_parameters(parameters)
+    table = read_table(folder / "probe.txt")
+    time, residue = table["time"], table["res1"]
+    rises = falling_edges(time, -table["p2"], -vdd / 2)
+    frequency = SIGNAL_BIN / (POINTS * PERIOD)
+    omega = 2 * np.pi * frequency
+
+    def driven(t):
+        return AMPLITUDE * np.sin(omega * t + np.pi / 6)
+
+    def model_instant(n):
+        nominal = CLOCK_START + n * PERIOD + values["sample_time_s"]
+        low, mid, high = (values[f"track_delay_{side}_s"] for side in ("low", "mid", "high"))
+        v = driven(nominal)
+        return nominal - (mid + (high - low) / 1.2 * v + (high + low - 2 * mid) / 0.72 * v * v)
+
+    gain, cubic = values["stage1_gain"], values["stage1_cubic"]
+    differences = []
+    for n in range(FIRST_SAMPLE, FIRST_SAMPLE + POINTS):
+        expected = model_instant(n)
+        if abs(np.cos(omega * expected + np.pi / 6)) < 0.3:
+            continue
+        later = rises[rises > expected]
+        if later.size == 0:
+            raise RecordError(f"no hold phase after sample {n}")
+        read = later[0] + 31e-9
+        high = np.interp(read, time, table["b1h"]) > vdd / 2
+        low = np.interp(read, time, table["b1l"]) > vdd / 2
+        decision = int(high) + int(low) - 1
+        level = (values["stage1_dac_gain"] * decision * values["vref_v"] - values["stage1_offset_v"]
+                 - (values["stage1_mid_offset_v"] if decision == 0 else 0.0))
+        target = np.interp(read, time, residue) + level
+        x = target / gain
+        for _ in range(20):
+            x -= (gain * x + cubic * x ** 3 - target) / (gain + 3 * cubic * x ** 2)
+        instant = expected
+        for _ in range(20):
+            instant -= (driven(instant) - x) / (omega * AMPLITUDE * np.cos(omega * instant + np.pi / 6))
+        differences.append(instant - expected)
+    if len(differences) < POINTS // 2:
+        raise RecordError(f"only {len(differences)} samples could be timed")
+    return float(np.mean(differences))
 
 
 def main():
@@ -68,14 +131,13 @@ def main():
             raise RecordError(f"the converter's record holds {transistor.size} codes, not {POINTS}")
         model_figures = analyse(model, SIGNAL_BIN)
         transistor_figures = analyse(transistor, SIGNAL_BIN)
-        _, model_phase, model_mean = sine_fit(model, SIGNAL_BIN)
-        _, transistor_phase, transistor_mean = sine_fit(transistor, SIGNAL_BIN)
-    except (RecordError, subprocess.CalledProcessError, KeyError) as error:
+        _, _, model_mean = sine_fit(model, SIGNAL_BIN)
+        _, _, transistor_mean = sine_fit(transistor, SIGNAL_BIN)
+        lag = sampling_delay_difference(folder, parameters, float(os.environ["SIGNOFF_VDD"]))
+    except (RecordError, subprocess.CalledProcessError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # A later sample has a larger phase, so the transistors lag the model by the phase difference.
-    lag = math.remainder(model_phase - transistor_phase, 2 * math.pi) / (2 * math.pi * SIGNAL_BIN / (POINTS * PERIOD))
     figures = {
         "sndr_transistor_db": transistor_figures["sndr_db"],
         "sndr_model_db": model_figures["sndr_db"],

@@ -60,7 +60,7 @@ crossed: setup rtl
 	$(PYTHON) tools/crossed.py --jobs $(or $(JOBS),4)
 
 # The model at every corner, outside CI: SNDR against frequency and level and a code-density test. Characterises
-# each corner through signoff (about 4 minutes), then writes build/sweeps and the two plots in doc/.
+# each corner through signoff (about 5 minutes), then writes build/sweeps and the two plots in doc/.
 model-sweeps: setup rtl layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	$(PYTHON) model/sweeps.py

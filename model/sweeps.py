@@ -27,18 +27,18 @@ LEVEL_BIN = 2047
 DENSITY_POINTS = 2**17
 DENSITY_BIN = 1021
 DENSITY_OVERDRIVE = 1.02
-RUN_FOLDER = ROOT / "build/signoff/itaro_flip.sim.model/spec/model"
+RUN_FOLDER = ROOT / "build/signoff/itaro_flip.sim.characterise/spec/characterise"
 
 
 def characterise_corners():
-    """One nominal model run at every corner through signoff; its characterisation is kept in the run folder."""
-    print("characterising tt, ss_hot, ss_cold and ff_cold through 'signoff sim ... model' (about 4 minutes)",
+    """The characterisation at every corner, nominal, through signoff; each run folder keeps its parameter file."""
+    print("characterising tt, ss_hot, ss_cold and ff_cold through 'signoff sim ... characterise' (about 5 minutes)",
           flush=True)
-    subprocess.run(["signoff", "sim", "signoff/itaro_flip.toml", "model"], cwd=ROOT, check=True)
+    subprocess.run(["signoff", "sim", "signoff/itaro_flip.toml", "characterise"], cwd=ROOT, check=True)
 
 
 def sweep(corner, folder):
-    parameters = RUN_FOLDER / corner / "characterisation/model_params.txt"
+    parameters = RUN_FOLDER / corner / "model_params.txt"
     if not parameters.is_file():
         raise RecordError(f"{parameters}: no such file; run the characterisation first")
     folder.mkdir(parents=True, exist_ok=True)
@@ -92,7 +92,7 @@ def read_parameters(path):
 
 def error_budget(corner, folder):
     """Input-referred error power of each group at 7.5 MHz, -1 dBFS, on the 4096-point record, V^2."""
-    values = read_parameters(RUN_FOLDER / corner / "characterisation/model_params.txt")
+    values = read_parameters(RUN_FOLDER / corner / "model_params.txt")
     image = build(folder)
     signal = (FULL_SCALE * 10 ** (-1 / 20)) ** 2 / 2
 

@@ -21,8 +21,12 @@ def spectrum_plot(record, signal_bin, title, path):
     dbfs = 10 * np.log10(np.maximum(power, 1e-30) / power[signal_bin]) - 1.0
     figures = analyse(record, signal_bin)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.stem(np.arange(1, dbfs.size), dbfs[1:], basefmt=" ", bottom=-90)
-    axes.set_ylim(-90, 5)
+    floor = -90 if len(codes) <= 256 else -120
+    if len(codes) <= 256:
+        axes.stem(np.arange(1, dbfs.size), dbfs[1:], basefmt=" ", bottom=floor)
+    else:
+        axes.plot(np.arange(1, dbfs.size), dbfs[1:], linewidth=0.6)
+    axes.set_ylim(floor, 5)
     axes.set_xlabel(f"bin of {len(codes)}")
     axes.set_ylabel("dBFS")
     axes.set_title(f"{title}: SNDR {figures['sndr_db']:.1f} dB, SFDR {figures['sfdr_db']:.1f} dB", fontsize=9)

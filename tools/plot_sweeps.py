@@ -11,6 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from plot_adc import spectrum_plot
+from spectrum import RecordError, read_codes
+
 
 def read_columns(path, names):
     """{corner: list of tuples of the named columns} from one of the sweep tables."""
@@ -75,9 +78,18 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", required=True, help="names the run that made the tables")
     parser.add_argument("--corner", default="ss_hot", help="corner of the DNL and INL plot")
+    parser.add_argument("--model-codes", help="codes of one model bench run, for its spectrum")
+    parser.add_argument("--model-title", help="names that run")
     args = parser.parse_args(argv)
     folder, out = Path(args.folder), Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    if args.model_codes:
+        try:
+            codes = read_codes(args.model_codes)
+        except RecordError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        spectrum_plot(codes, 2047, args.model_title or "model", out / "model_spectrum.png")
     sndr_plot(folder, args.title, out / "model_sndr.png")
     linearity_plot(folder, args.corner, f"{args.title}, {args.corner}", out / "model_dnl_inl.png")
     return 0

@@ -1,6 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BACKGROUND := $(filter-out signoff/itaro_flip.toml,$(CONFIGS))
 COSIM := build/rtl/correction_cosim.vvp
 
 .PHONY: all setup rtl layout layout-plot adc crossed model-sweeps datasheet-runs flow correction-reset correction-bench test
@@ -79,9 +80,20 @@ datasheet-runs: setup layout
 
 test: setup rtl layout
 	$(PYTHON) -m pytest
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@# The other configurations take a few minutes, so they run beside the converter's, which prints its progress.
+	@echo "signoff run on $(BACKGROUND) in the background, logs in build/NAME.signoff.log"
+	for config in $(BACKGROUND); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	done; \
+	signoff run signoff/itaro_flip.toml; status=$$?; wait; \
+	for config in $(BACKGROUND); do \
+		name=$$(basename $$config .toml); \
+		cat build/$$name.signoff.log; \
+		test "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

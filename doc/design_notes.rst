@@ -333,6 +333,34 @@ Its offset from +Vref/4, nominal           -2.1 mV             -1.9 mV
   copies of the extracted deck we found three causes, all inside the comparator cell. The first two figures were
   measured with the third cause corrected in the deck.
 
+- **SNDR of the drawn stage 1 on the 64-point record.** The converter read 47.12 dB at tt with stage 1
+  extracted against 50.44 dB on the schematic. The model, characterised on each netlist at tt, reads 47.14 and
+  50.44 dB on the same record, and an ideal 8-bit quantizer sampling at each netlist's characterised instant reads
+  48.12 and 50.01 dB (``model/run_model.py`` on the ``characterise`` parameters, ``signoff sim ... characterise
+  --corner tt`` with and without ``--schematic``). The extracted wiring on the input network lengthens the
+  tracking delay from 0.63 to 0.78 ns, so stage 1 samples 120 ps earlier, and on a 64-point record that alone moves
+  the quantization pattern by about 1.9 dB (the plan's review found 47.7 to 51.0 dB over phase and offset). The
+  rest, about 1 dB on this record, comes from the extracted stage's analog errors, of which the middle branch
+  below takes 0.24 dB. The long record at 7.5 MHz is insensitive to the instant and reads 48.1 to 48.3 dB at every
+  corner (``make model-sweeps``).
+
+Open point, not mended:
+
+- **Middle branch of the drawn stage 1 (``residue_transfer``, outside CI).** The residue transfer at tt
+  (``make datasheet-runs``, ``doc/residue_transfer.png``) shows the D = 0 branch of the extracted stage 1 2.8 to
+  3.2 mV low against 2x, while the D = +-1 branches stay within +-0.54 mV and every branch of the schematic within
+  0.67 mV. The ``residue`` row steps between full-scale inputs and so reads only the outer branches. For D = 0
+  one half of each side's Cs goes to refp and the other to refn, so a summing node collects the difference of its
+  two halves' couplings. In the extracted netlist bap couples 5.48 fF to xp and bbp 5.26 fF, ban 5.48 fF to xn and
+  bbn 5.12 fF, and the b halves, which cross to the far corner of the array, couple 0.70 fF (bbp) and 0.49 fF
+  (bbn) to the opposite summing node. Summed with the reference steps of +-0.4 V this is about 0.7 fC of
+  differential charge, about 3.5 mV over Cf, in line with the transfer. The step at +-Vref/4 is about 0.23 LSB
+  at the input, which redundancy does not correct. By the model's error budget (``make model-sweeps``) it is the
+  largest single error after quantization at 7.5 MHz, and on the 64-point record at tt the model reads 0.24 dB
+  more SNDR without it (47.37 against 47.14 dB). The fix is in the drawing (equal couplings of the a and b
+  halves, and a shield between the crossing b tracks and the far summing node); it was not attempted here. The
+  model carries it as stage 1's middle-branch offset.
+
   - The p top plate collected its units on two metal4 tracks along the outer edges of the array, and the n top
     plate on one track between the rows. The p plate had 1.2 fF more to the supplies and unequal couplings to the bottom
     and threshold plates. Replacing each top-plate coupling by the mean of it and its mirror image moved the
@@ -742,10 +770,13 @@ signoff/itaro_flip.toml characterise`` on the extracted stage 1.
   runs in 101 s against 153 s, but at reltol 1e-4 it stopped that deck at 1.06 us on a timestep too small at the
   clock source. Only the stage-1 deck at the converter's settings uses KLU.
 - **Stage-1 offset depends on D.** At tt the extracted stage 1 has a residue offset of -3.04 mV for D = 0 and
-  -0.18 mV for D = +-1 (the pairs of points at +-0.1 V and at +-0.2 V). The model has one offset a stage, so the
-  fit leaves 1.3 mV rms of misfit on stage 1, against 45 uV or less on the schematic stages. The tracking delays
-  are referred to the static points of their own decision with their own offset. Against the common fit they
-  would read 733, 793 and 736 ps in place of 759, 782 and 762 ps.
+  -0.18 mV for D = +-1 (the pairs of points at +-0.1 V and at +-0.2 V). With one offset a stage the fit left
+  1.3 mV rms of misfit on stage 1, against 45 uV or less on the schematic stages, and the model read 0.11 LSB more
+  offset than the converter. Each stage now has a further offset of its middle branch (``stageK_mid_offset_v``),
+  which reads -2.90 mV for stage 1 at tt and under 0.1 mV for the schematic stages. The cause lies in the layout
+  (the entry on the middle branch under Stage-1 layout). The tracking delays are referred to the static points of
+  their own decision with their own offset; against one common offset they would read 733, 793 and 736 ps in
+  place of 759, 782 and 762 ps.
 - **Tracking delay.** The effective stage-1 sample lags the fall of p1e by 0.76 to 0.78 ns at tt and 0.92 to
   0.94 ns at ss_hot, for the driven input. About 0.55 ns of it is the lag of the input pins behind the driven
   input (200 ohm into about 2.7 pF a side while tracking), and the rest comes from the switch network and the
@@ -769,5 +800,7 @@ reltol 1e-4, 0.1 ns cap (``--tight``)  14.5 min
 The two settings agree within 8.5e-6 on stage 1's gain, 1.0e-4 on the other gains, 20 uV on every offset,
 0.08 mV on every threshold and 2 ps on the tracking delays. The cubic terms, which the fit finds least well, move
 by up to 3.5e-4 (stages 4 and 6). The sampling instant differs by 35 ps (34.752 ns against 34.717 ns), more than
-the 20 ps that the agreement bench allows, so the model should take its sampling instant from a run at the same
-settings as the converter transient that it is compared with.
+the 20 ps that the agreement bench allows. The model benches therefore characterise at the converter's settings,
+so that the model takes its sampling instant from the same settings as the converter transient that it is
+compared with, and the tight settings stay an option (``--tight``) for the comparison above. Against the tight
+settings that the residue bench uses, this moves no gain or offset by more than the figures above.

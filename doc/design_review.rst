@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked
 concrete cases by hand from the kit's model parameters and reported the faults below, each with its failing case.
 The plan was corrected for every one of them. The last column names the bench or run of this project that covers
-the finding now; where that part is not built yet, the row says so and the item stands in ``signoff/pending``.
+the finding now.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ the finding now; where that part is not built yet, the row says so and the item 
      - serious
      - Each block samples in its predecessor's hold phase. The flash tracks on p1 and latches on l1; the
        correction aligns its bits with stage 6.
-     - ``adc`` at tt (row sndr_typical) in CI. The correction bench that drives the flash through all four codes is
-       not built yet (pending).
+     - ``adc`` at tt (row sndr_typical) in CI. ``correction_bench`` checks every code of the model's input range
+       against the ideal code, with the flash in each of its four codes (row correction_bench) in CI.
    * - R3
      - At ss_cold a transmission gate has a dead band near 1.0 V (Ron W about 200 kohm um); a 20 um input switch
        gave 34 dB from tracking alone.
@@ -49,17 +49,19 @@ the finding now; where that part is not built yet, the row says so and the item 
      - The model bench was costed at 3 minutes a sample where it needs about 20, putting a signoff pass at 49
        minutes or more on 8 cores.
      - serious
-     - One characterisation deck per sample for all stages and comparators, thresholds by successive
-       approximation; planted faults aim at short benches.
-     - ``.ci/run`` prints ``ci_wall_time_s`` at every landing. The model and its characterisation deck are not built
-       yet (pending).
+     - One characterisation per sample for all stages and comparators, thresholds by successive approximation;
+       planted faults aim at short benches.
+     - ``.ci/run`` prints ``ci_wall_time_s`` at every landing. The characterisation runs as three transient decks
+       and three noise decks, about 4 minutes a sample on one thread (``doc/design_notes.rst``, Model
+       characterisation), so the model row costs about 40 CPU-minutes and its planted fault as much again.
    * - R6
      - An ideal quantizer reads 47.7 to 51.0 dB on bin 19 of 64, not 48.9 dB; a 0.3 LSB offset difference between
        model and transistors moves the 64-point SNDR by more than 1.5 dB.
      - moderate
      - The 64-point rows are budgeted from 47.7 dB. The model reproduces offset within 0.1 LSB and delay within 20 ps.
      - Error budget in ``doc/error_budget.rst``; ``tests/test_spectrum.py`` checks the ideal 64-point figure. The
-       agreement bench is not built yet (pending).
+       ``agreement`` bench prints the offset and sampling-instant differences beside ``delta_db`` (rows
+       model_agreement, model_offset_agreement and model_delay_agreement) in CI.
    * - R7
      - Cth = Cin/4 of about 6 fF is below the smallest MIM unit, and a mixed-size ratio moves the threshold by
        +-9 mV across cap corners.
@@ -71,8 +73,8 @@ the finding now; where that part is not built yet, the row says so and the item 
      - minor
      - Flash thresholds within +-50 mV.
      - ``flash_thresholds`` measures the three thresholds behind stage 6 under 30 mismatch samples at tt (row
-       flash_threshold, 50 mV) in CI. The model bench with each sample's flash thresholds is not built yet
-       (pending).
+       flash_threshold, 50 mV) in CI. The ``model`` bench takes each sample's flash thresholds from its own
+       characterisation (row model_sndr_nyquist, 10 samples at ss_hot).
    * - R9
      - The stage-1 kT/C figure at 105 C was the 27 C value.
      - minor
@@ -112,7 +114,8 @@ with one residue run at tight tolerances. Its findings follow.
        held at the end of the preceding hold phase (see the comparator notes in ``doc/design_notes.rst``).
      - ``comparator_offset`` holds a comparator of stage 1 behind the real input network, clocks and clock loads
        (row comparator_offset, 30 samples at tt); ``flash_thresholds`` measures the flash behind stage 6 (row
-       flash_threshold); both in CI.
+       flash_threshold); both in CI. The model's characterisation reads every threshold behind its preceding
+       stage, except those of stages 3 and 5, which sit behind the bench's driver (``doc/design_notes.rst``).
    * - R13
      - The residue row passed at ff_cold by 0.03 mV at reltol 1e-3 and a 0.5 ns step cap; at reltol 1e-4 and a
        0.1 ns cap the same bench read 3.25 mV.

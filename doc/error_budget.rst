@@ -5,8 +5,8 @@ The converter is budgeted against the 64-point rows, which are the hardest to ho
 43 dB at every corner, on bin 19 of a 64-point coherent record at -1 dBFS. Full scale is 1.6 V differential, so one
 LSB is 6.25 mV and the signal power at -1 dBFS is 0.254 V^2. Each figure below says where it comes from: a hand
 estimate, or a named bench run (``signoff sim signoff/itaro_flip.toml BENCH --corner C``, or the CI run of
-``signoff run``), on the schematic or with stage 1 extracted from its layout, as stated. Nothing here comes from
-the model, which is not built yet.
+``signoff run``), on the schematic or with stage 1 extracted from its layout, or from the real-number model
+(``make model-sweeps``), as stated.
 
 Noise and distortion allowance
 ------------------------------
@@ -38,7 +38,11 @@ Hand estimate. Stage 1 samples on Cs + Cf = 400 fF per side, so its input-referr
 2kT/(Cs+Cf) = 2.1e-8 V^2 at 27 C and 2.6e-8 V^2 at 105 C. Stage 2 (200 fF per side) adds 1.0e-8 V^2 after its
 gain of 2, and stages 3 to 6 together 0.7e-8 V^2, for 4.6e-8 V^2 at 105 C. Allowing the same again for the OTAs'
 hold-phase noise gives about 1e-7 V^2, a tenth of the 1.0e-6 V^2 allocation. Capacitor sizes are therefore set by
-matching, parasitics and comparator loading, not by noise. The figure from ``.noise`` comes with the model.
+matching, parasitics and comparator loading, not by noise. The model's characterisation estimates the OTAs'
+hold-phase noise from ``.noise`` (stage 1 extracted, nominal, ``signoff sim signoff/itaro_flip.toml
+characterise``, commit 75312ef): with kT/C the whole converter reads 1.46e-7 V^2 at tt and 1.79e-7 V^2 at ss_hot,
+input referred, so the hand estimate holds. On the long record at ss_hot the model with only its noise on reads
+2.0e-7 V^2 of added error (``make model-sweeps``).
 
 Settling
 --------
@@ -318,3 +322,61 @@ of 10.3 mV for fh, 8.2 mV for fm and 6.8 mV for fl, and a worst error of 23.9 mV
 (10.3 mV on average), inside the +-50 mV. The CI run of ``signoff run``, with the bench's present 2 ns step cap,
 reads a worst error of 21.37 mV (row flash_threshold). The sigma of fh rests on 30 samples, so three sigma of it (31 mV) is
 the more cautious bound.
+
+Long record on the model
+------------------------
+
+The model row (4096 points, bin 2047, ss_hot, mismatch and noise) leaves 9.5e-6 V^2 for everything but
+quantization at 43 dB. ``make model-sweeps`` (commit 75312ef, model, nominal characterisation at each corner)
+runs the model with one group of characterised parameters at a time, the rest ideal, and reads the error power
+that each group adds at 7.5 MHz and -1 dBFS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error, input referred
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - noise (``.noise`` and kT/C, an estimate)
+     - 1.6e-7 V^2
+     - 2.0e-7 V^2
+     - 1.4e-7 V^2
+     - 1.4e-7 V^2
+   * - input tracking
+     - 3.6e-8 V^2
+     - 1.5e-8 V^2
+     - 7.2e-9 V^2
+     - 2.5e-9 V^2
+   * - finite gain, capacitor ratio and OTA nonlinearity
+     - 1.7e-8 V^2
+     - 1.8e-8 V^2
+     - 1.4e-8 V^2
+     - 2.1e-8 V^2
+   * - incomplete settling
+     - 0
+     - 0
+     - 0
+     - 0
+   * - stage offsets and the middle DAC level
+     - 3.1e-7 V^2
+     - 2.6e-7 V^2
+     - 2.2e-7 V^2
+     - 3.9e-7 V^2
+   * - comparator and flash thresholds
+     - 1.8e-9 V^2
+     - 1.8e-9 V^2
+     - 1.7e-9 V^2
+     - 1.8e-9 V^2
+   * - all together
+     - 4.9e-7 V^2
+     - 4.7e-7 V^2
+     - 3.8e-7 V^2
+     - 5.7e-7 V^2
+
+Quantization on this record is 3.4e-6 V^2. The largest analog term is the middle-branch offset of the drawn
+stage 1 (2.4 to 3.3 mV at its output), which the plan did not allocate (``doc/design_notes.rst``, Stage-1
+layout); it takes about a tenth of the 3.5e-6 V^2 margin at most. Settling reads zero because the
+residue moves by less than ngspice's own tolerance over the last 2 ns of every hold window.
+

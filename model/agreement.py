@@ -123,7 +123,9 @@ def sampling_delay_difference(folder, parameters, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        parameters = characterise(folder / "characterisation")
+        # The three transient decks run side by side, so that the ten samples of the model row and the rerun of
+        # its planted fault end sooner on a loaded machine.
+        parameters = characterise(folder / "characterisation", jobs=3)
         model = run(build(folder), parameters, folder / "model_codes.txt", SIGNAL_BIN / (POINTS * PERIOD),
                     AMPLITUDE, POINTS, PERIOD, first=FIRST_SAMPLE, clock_start=CLOCK_START)
         transistor = run_converter(folder)

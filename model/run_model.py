@@ -24,12 +24,15 @@ def build(folder):
     return image
 
 
-def characterise(folder):
-    """Runs the characterisation at the run's corner and sample into folder; returns its parameter file."""
+def characterise(folder, jobs=1):
+    """Runs the characterisation at the run's corner and sample into folder; returns its parameter file.
+
+    jobs > 1 runs its decks side by side, each on one ngspice thread.
+    """
     folder.mkdir(exist_ok=True)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     with open(folder / "characterise.log", "w") as log:
-        result = subprocess.run([sys.executable, str(ROOT / "model/characterise.py")], cwd=ROOT,
+        result = subprocess.run([sys.executable, str(ROOT / "model/characterise.py"), "--jobs", str(jobs)], cwd=ROOT,
                                 env=environment, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise RecordError(f"the characterisation failed (see {folder / 'characterise.log'})")

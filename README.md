@@ -22,11 +22,13 @@ feedback, every comparator a top-plate sampled StrongARM latch, and every switch
 ## Results
 
 Stage 1 is drawn in Magic, and every bench that holds it simulates its extracted netlist (capacitance only);
-every other block is a schematic. The four corner columns come from `.ci/run` on a clean clone of commit
-b11dc4b (later commits change only documents and plots): `signoff run signoff/itaro_flip.toml` ended SIGNOFF
-OPEN with every miss in `signoff/pending`, and `signoff run signoff/stage1.toml` ended SIGNOFF PASS. The column
-"tt, schematic" comes from `signoff sim signoff/itaro_flip.toml BENCH --corner tt --schematic` on the same
-circuits. Corners: tt 1.80 V 27 C; ss_hot 1.71 V 105 C; ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C.
+every other block is a schematic. The corner columns come from `.ci/run` on a clean clone of commit 26463d1:
+`signoff run signoff/itaro_flip.toml` met every row of the specification (the SFDR stretch row is printed as
+missed), and `signoff run signoff/stage1.toml` ended SIGNOFF PASS. Later commits change the order in which
+benches start, how many characterisation decks run side by side, and documents. The column "tt, schematic" comes
+from `signoff sim signoff/itaro_flip.toml BENCH --corner tt --schematic`. Corners: tt 1.80 V 27 C; ss_hot 1.71 V
+105 C; ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C. `doc/datasheet.rst` has every row, the model's samples, the
+sweeps, power by block, noise and the error budget.
 
 | Figure | Limit | tt, schematic | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
@@ -36,79 +38,43 @@ circuits. Corners: tt 1.80 V 27 C; ss_hot 1.71 V 105 C; ss_cold 1.71 V -40 C; ff
 | Power, analog, clock and references | <= 18 mW at tt | 6.19 mW | 6.26 mW | 5.90 mW | 6.00 mW | 6.62 mW | adc |
 | SNDR at 20 MS/s (stretch) | >= 43 dB | | 48.1 dB | 48.3 dB | 48.4 dB | 47.7 dB | adc20 |
 | First-stage residue error, 31 ns hold | <= 3.2 mV | 0.66 mV | 0.54 mV | 0.49 mV | 1.17 mV | 0.49 mV | residue |
-| Kick of the input pins at sampling | | 0.23 mV | 0.67 mV | 0.51 mV | 0.82 mV | 0.87 mV | residue |
 | First-stage phase margin, loaded by stage 2 | >= 60 deg | 77.8 deg | 78.2 deg | 82.9 deg | 79.5 deg | 72.4 deg | ota1_loop |
 | Comparator offset sigma, stage 1, 30 samples | <= 20 mV at tt | 7.89 mV | 16.5 mV | | | | comparator_offset |
 | Lowest phase margin, stages 2 to 6 | >= 60 deg | 72.1 deg | | 77.6 deg | 83.0 deg | 68.2 deg | loops |
 | Lowest common-mode loop margin, six OTAs | >= 45 deg | 85.4 deg | | 87.6 deg | 86.2 deg | 84.3 deg | loops |
-| Flash threshold error, worst of 30 samples | <= 50 mV at tt | 21.4 mV | | | | | flash_thresholds |
-| Amplifier common mode, worst of 30 samples | <= 10 mV at tt | 3.75 mV | | | | | common_mode |
-| Stage-1 switch Ron C, worst over 0.45 to 1.35 V | <= 200 ps | 11.2 ps | | 13.4 ps | 171.7 ps | 8.4 ps | switches |
-| Stage-1 tracking delay spread, 0.5 to 1.3 V | <= 50 ps | 9.8 ps | | 10.6 ps | 44.5 ps | 8.1 ps | switches |
+| Model SNDR, 4096 points at 7.5 MHz, mismatch and noise, worst of 10 samples | >= 43 dB at ss_hot | | | 48.0 dB | | | model |
+| Model against transistors, 64-point record, noise off | <= 1.5 dB at tt | | 0.02 dB | | | | agreement |
+| Correction testbench failures, and on the routed netlist | 0 | | 0 and 0 | | | | correction_bench, correction_flow |
+| Unknown outputs after reset | 0 | | 0 | | | | correction_reset |
+| Setup and hold slack, routed, slow and fast views, 5 % derate | >= 0 | | 25.6 and 0.11 ns | | | | correction_flow |
+| Routing and antenna violations | 0 | | 0 | | | | correction_flow |
 
-The benches loops, flash_thresholds, common_mode and switches hold no stage-1 layout, so their figures at every
-corner are schematic ones, and they sit in the schematic column where they were run at tt. The first-stage
-layout measures 174.2 by 249.0 um (43,371 um2) with 3,578 fF of extracted wiring capacitance, passes DRC in Magic
-and in the kit's KLayout deck and matches its schematic in LVS. Both planted faults (a slipped Miller capacitor
-in ota3 and swapped phase labels in the layout) were caught in the same CI run.
+The benches loops and switches, flash_thresholds and common_mode (project rows in the datasheet) hold no stage-1
+layout, so their figures are schematic ones. The model's figures come from the real-number model with parameters
+characterised on the extracted stage 1 at the same corner and mismatch sample. The first-stage layout measures
+174.2 by 249.0 um (43,371 um2), passes DRC in Magic and in the kit's KLayout deck and matches its schematic in
+LVS. All four planted faults were caught in the same CI run: a slipped Miller capacitor in ota3, a slipped
+feedback capacitor in stage 2 (caught by the model row), a stage-2 delay line one register short in the
+correction logic, and swapped phase labels in the layout.
 
-On the extracted stage 1 the converter reads 3.3 dB less SNDR at tt than on the schematic, with odd
-harmonics of the input near 56 to 58 dBc, and the comparator offset sigma is about 2.1 times the schematic's.
-Both rows are met, and both are open points for the next revision of the layout (see `doc/design_notes.rst`).
+On the 64-point record the drawn stage 1 reads 3.3 dB less than the schematic at tt. Most of it is the record's
+sensitivity to the sampling instant, which the extracted input network moves 120 ps earlier; an ideal quantizer
+sampling at the two instants reads 48.1 and 50.0 dB, and the long record is insensitive to it. The drawn stage 1
+also has a middle-branch (D = 0) residue about 3 mV low, which steps the transfer by about 0.23 LSB at
++-Vref/4 (`doc/residue_transfer.png`, `doc/model_dnl_inl.png`). Both are written up in `doc/design_notes.rst`.
 
-Rows of the specification not met or not built yet are listed, with their reasons, in `signoff/pending`; CI
-prints that list after every run. The rows of the real-number model are among them.
-The same benches at eight crossed corners (`make crossed`, schematic) are in `doc/crossed_corners.rst`, and
-none of them missed a limit.
-
-In that CI run the converter transient (about 1,480 MOSFETs, 74 clock cycles at 15 MS/s) took 14.0 to 15.6
-minutes on one thread at tt, ss_hot and ss_cold and 28.3 minutes at ff_cold, with eight converter runs side by
-side on an 8-core machine. At 20 MS/s (82 cycles) it took 14.4 to 16.0 and 30.6 minutes. The whole CI run took
-2,028 s. The clock generator's edges and the Newton iterations at -40 C bound that time (the converter transient
-entry in `doc/design_notes.rst`).
-
-The correction logic (51 registers) goes through the kit's stock ORFS flow on sky130hd (`make flow`, about
-3 minutes on one core). In `signoff sim`, timed on the routed netlist at the slow (ss, 1.60 V, -40 C) and fast
-(ff, 1.95 V, -40 C) Liberty views with a 5 % derate, its worst setup slack is 25.6 ns at 15 MS/s and 17.2 ns at
-20 MS/s, its worst hold slack is 0.11 ns, and routing leaves no DRC or antenna violation. The testbench around
-the model checks 4,287 codes with no failure, on the RTL and on the routed netlist alike, and counts 1,974
-failures with the planted logic fault (stage 2 added one register early). The reset test finds no unknown output.
+In that CI run the converter transient took 14.3 to 15.7 minutes on one thread at tt, ss_hot and ss_cold and 24.1
+(15 MS/s) and 25.8 minutes (20 MS/s) at ff_cold, with eight runs side by side; the whole CI run took @@CITIME@@.
 
 ![Output spectrum at tt](doc/adc_spectrum.png)
 
-![Stage-1 residue and clock phases at tt](doc/adc_residue.png)
+![Model spectrum at ss_hot, 4096 points](doc/model_spectrum.png)
 
-![Stage-1 layout, 174.2 x 249.0 um](doc/stage1_layout.png)
-
-### Power by block and residue transfer
-
-`make datasheet-runs` runs two benches of `benches/datasheet.toml` at tt on the extracted stage 1, outside CI.
-The power bench repeats the top level with a supply source for each block and averages the last 20 of 30 cycles
-of the same converter run (5.7 minutes on one thread).
-
-| Block | Power at tt |
-|---|---|
-| clock_gen | 0.39 mW |
-| bias_gen, with the 10 uA ibias drawn from vdd | 0.09 mW |
-| Stage 1 | 1.85 mW |
-| Stage 2 | 1.03 mW |
-| Stages 3 to 6 | 2.85 mW (0.71 to 0.72 mW each) |
-| Flash | 0.04 mW |
-| References (refp, refn and vcm) | 0.01 mW |
-| Sum | 6.26 mW |
-
-The sum (6.2599 mW) matches the 6.26 mW of the `adc` bench to within its rounding, less than 0.1 %, although it
-averages 20 cycles instead of 64. The six stages take 92 % of it. The references refn and vcm take in a little
-power (2.6 and 1.0 uW), which the sum counts as negative.
-
-The residue transfer bench drives stage 1, loaded by stage 2, with a staircase of 40 levels from -0.8 to +0.8 V
-and reads the residue at the end of each hold window (3.6 minutes). On the outer branches the residue stays within
-0.54 mV of 2x - D Vref. The middle branch (D = 0) sits 2.8 to 3.2 mV low, while the schematic keeps every branch
-within 0.67 mV, so the offset comes from the layout. The residue therefore steps by 2.5 and 3.4 mV at -Vref/4
-and +Vref/4, about 0.2 and 0.3 LSB referred to the input. Redundancy corrects the comparators' thresholds but not
-such an error of the DAC level, and the `residue` row, read at full-scale steps alone, does not see it.
+![Model SNDR against frequency and level](doc/model_sndr.png)
 
 ![First-stage residue transfer at tt, extracted stage 1](doc/residue_transfer.png)
+
+![Stage-1 layout, 174.2 x 249.0 um](doc/stage1_layout.png)
 
 ## Use
 
@@ -122,6 +88,7 @@ logic's simulation model and draw the stage-1 layout from source):
 | `make layout` | draws stage 1 into `build/layout` with Magic |
 | `make layout-plot` | renders `doc/stage1_layout.png` from that layout (KLayout's Python module, `$PYTHON_EXE`) |
 | `make datasheet-runs` | power by block and the first-stage residue transfer at tt, outside CI, and `doc/residue_transfer.png` |
+| `make model-sweeps` | characterises every corner, then SNDR against frequency and level and a code-density test on the model, outside CI, and the plots `doc/model_sndr.png` and `doc/model_dnl_inl.png` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, into `doc/crossed_corners.rst` |
 | `make flow` | places and routes the correction logic into `build/flow`, then prints its slacks, violations and gate-level failures |
 | `make correction-bench`, `make correction-reset` | the logic's testbench around the model and its reset test, in Icarus |

@@ -382,7 +382,7 @@ its own mismatch; noise on, seeded by the sample):
      - 61.2
      - 64.3
      - 60.8
-   * - stage-1 offset (mV)
+   * - stage-1 residue offset at its output (mV)
      - 10.8
      - -0.9
      - -3.5

@@ -3,6 +3,9 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BACKGROUND := $(filter-out signoff/itaro_flip.toml,$(CONFIGS))
 COSIM := build/rtl/correction_cosim.vvp
+# Twelve runs side by side on eight cores, each ngspice run on one thread: the long runs that queue behind the
+# mismatch samples start sooner, and the rerun of a planted fault gets four runs of its own.
+SIGNOFF_JOBS ?= 12
 
 .PHONY: all setup rtl layout layout-plot adc crossed model-sweeps datasheet-runs flow correction-reset correction-bench test
 .PHONY: clean
@@ -86,7 +89,7 @@ test: setup rtl layout
 		name=$$(basename $$config .toml); \
 		( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
 	done; \
-	signoff run signoff/itaro_flip.toml; status=$$?; wait; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/itaro_flip.toml; status=$$?; wait; \
 	for config in $(BACKGROUND); do \
 		name=$$(basename $$config .toml); \
 		cat build/$$name.signoff.log; \

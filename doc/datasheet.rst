@@ -449,8 +449,8 @@ and over nine levels at 7.5 MHz, both on the 4096-point record, and DNL and INL 
      - 0.28
      - 0
 
-SNDR stays within 0.2 dB over frequency at every corner, because the tracking delay moves by only 20 to 25 ps
-over the input range. DNL and INL are set by the middle branch of the drawn stage 1 (see Open items): the codes
+SNDR stays within 0.11 dB over frequency at every corner; the tracking delay moves by only 13 to 24 ps over the
+input range, too little to show at 8 bits. DNL and INL are set by the middle branch of the drawn stage 1 (see Open items): the codes
 that stage 1 moves between its branches, near 96 and 160, show the step of about 0.23 LSB.
 
 .. image:: model_sndr.png
@@ -607,7 +607,7 @@ the timing is pessimistic. Inputs are taken as settled 5 ns after the dclk edge 
    * - Testbench failures on the routed netlist (kit's functional cell models)
      - 0
    * - Registers, cells with fill, area
-     - 51, 462, 2,278 um2 at 61 % utilisation (``make flow``)
+     - 51, 462, 2,278 um2 at 61 % utilisation (``signoff sim ... correction_flow``)
 
 The testbench (``tb/correction_bench.sv``) checks 4,287 codes of the model against the ideal code of its input,
 with the comparator thresholds of every stage moved by up to 0.19 V (sets at both extremes and at random), inputs
@@ -646,7 +646,7 @@ The points below are not rows of the specification, and each is written down in
   ideal quantizer at the two instants reads 48.1 and 50.0 dB. The long record is not sensitive to it.
 - The comparator offset sigma of the drawn stage 1 is about twice the schematic's (16.5 against 7.9 mV), inside
   the 20 mV row; its cause is not traced. The comparator's input pair has no dummies.
-- The converter transient takes 14 to 31 minutes on one thread, more than the plan's 12 minutes, and CI takes
+- The converter transient takes 14 to 26 minutes on one thread, more than the plan's 12 minutes, and CI takes
   @@CITIME@@ on 8 cores, more than the 30 minutes it aims at.
 - The comparator thresholds of stages 3 and 5 are characterised behind the bench's driver, not behind their
   preceding stage, and every stage threshold is found within +-10 mV (the flash within +-2 mV).

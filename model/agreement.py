@@ -1,7 +1,7 @@
 """Model against transistors on the typical 64-point record: the converter deck, the characterisation and the
 model with its noise off, on the same input; prints the SNDR difference with the offset and delay differences."""
 
-import contextlib
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT / "model"))
 import numpy as np  # noqa: E402
 
 from adc_record import falling_edges, read_table  # noqa: E402
-from adc_record import main as read_record  # noqa: E402
 from run_model import build, characterise, run  # noqa: E402
 from spectrum import RecordError, analyse, read_codes, sine_fit  # noqa: E402
 
@@ -53,11 +52,12 @@ def run_converter(folder):
     if result.returncode != 0:
         raise RecordError(f"the converter deck failed (see {folder / 'converter.log'})")
     # The record's own figures go to a file, so that only the comparison is printed as this bench's figures.
-    with open(folder / "converter_figures.txt", "w") as figures, contextlib.redirect_stdout(figures):
-        status = read_record([str(folder), "--period", repr(PERIOD), "--clock-start", repr(CLOCK_START),
-                              "--vdd", os.environ["SIGNOFF_VDD"], "--fill-cycles", "0"])
+    with open(folder / "converter_figures.txt", "w") as figures:
+        status = subprocess.run([sys.executable, str(ROOT / "tools/adc_record.py"), str(folder), "--period",
+                                 repr(PERIOD), "--clock-start", repr(CLOCK_START), "--vdd", os.environ["SIGNOFF_VDD"],
+                                 "--fill-cycles", "0"], stdout=figures, stderr=subprocess.STDOUT).returncode
     if status != 0:
-        raise RecordError("the converter's record could not be read")
+        raise RecordError(f"the converter's record could not be read (see {folder / 'converter_figures.txt'})")
     return read_codes(folder / "record.txt")
 
 
@@ -123,12 +123,15 @@ def sampling_delay_difference(folder, parameters, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        # The three transient decks run side by side, so that the ten samples of the model row and the rerun of
-        # its planted fault end sooner on a loaded machine.
-        parameters = characterise(folder / "characterisation", jobs=3)
+        # The converter deck and the characterisation run side by side, each on one ngspice thread at a time, so
+        # that this bench, which starts late in a sign-off run, ends sooner.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            converter = pool.submit(run_converter, folder)
+            characterisation = pool.submit(characterise, folder / "characterisation", 1)
+            parameters = characterisation.result()
+            transistor = converter.result()
         model = run(build(folder), parameters, folder / "model_codes.txt", SIGNAL_BIN / (POINTS * PERIOD),
                     AMPLITUDE, POINTS, PERIOD, first=FIRST_SAMPLE, clock_start=CLOCK_START)
-        transistor = run_converter(folder)
         if transistor.size != POINTS:
             raise RecordError(f"the converter's record holds {transistor.size} codes, not {POINTS}")
         model_figures = analyse(model, SIGNAL_BIN)

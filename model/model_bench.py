@@ -23,9 +23,9 @@ def main():
     # Each mismatch sample draws its own noise; the nominal run takes seed 1.
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     try:
-        # The three transient decks run side by side, so that the ten samples of the model row and the rerun of
-        # its planted fault end sooner on a loaded machine.
-        parameters = characterise(folder / "characterisation", jobs=3)
+        # Two decks at a time, so that the ten samples of the model row and the rerun of its planted fault end
+        # sooner.
+        parameters = characterise(folder / "characterisation", jobs=2)
         codes = run(build(folder), parameters, folder / "model_codes.txt", SIGNAL_BIN / (POINTS * PERIOD),
                     AMPLITUDE, POINTS, PERIOD, noise=True, seed=seed)
         figures = analyse(codes, SIGNAL_BIN)

@@ -135,8 +135,8 @@ Performance
 
 Every row of the specification, with the project's own rows, from ``.ci/run`` on a clean clone of commit 26463d1
 (``signoff run signoff/itaro_flip.toml``, SIGNOFF PASS on every row, the two stretch rows printed). Later commits
-change the order in which benches start, the number of decks the characterisation runs side by side, and the
-documents. "Extracted" means that stage 1 is its extracted layout and every other block a schematic. Corners:
+change only how many runs go side by side (signoff's own runs, the characterisation decks, and the agreement
+bench's two parts) and the documents. "Extracted" means that stage 1 is its extracted layout and every other block a schematic. Corners:
 tt 1.80 V 27 C; ss_hot 1.71 V 105 C; ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C.
 
 .. list-table::
@@ -647,7 +647,7 @@ The points below are not rows of the specification, and each is written down in
 - The comparator offset sigma of the drawn stage 1 is about twice the schematic's (16.5 against 7.9 mV), inside
   the 20 mV row; its cause is not traced. The comparator's input pair has no dummies.
 - The converter transient takes 14 to 26 minutes on one thread, more than the plan's 12 minutes, and CI takes
-  @@CITIME@@ on 8 cores, more than the 30 minutes it aims at.
+  44.4 minutes on 8 cores (commit fe3871b), under the 45-minute ceiling but more than the 30 minutes it aims at.
 - The comparator thresholds of stages 3 and 5 are characterised behind the bench's driver, not behind their
   preceding stage, and every stage threshold is found within +-10 mV (the flash within +-2 mV).
 - The correction logic has no reset synchroniser; rst_n must be released from logic clocked on dclk's rising

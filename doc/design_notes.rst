@@ -804,3 +804,25 @@ the 20 ps that the agreement bench allows. The model benches therefore character
 so that the model takes its sampling instant from the same settings as the converter transient that it is
 compared with, and the tight settings stay an option (``--tight``) for the comparison above. Against the tight
 settings that the residue bench uses, this moves no gain or offset by more than the figures above.
+
+CI wall time with the model
+---------------------------
+
+The first clean-clone CI run with the model, the agreement bench, the logic's checks and the planted model fault
+(commit 26463d1) passed every row but took 3,199 s, over the 45-minute ceiling. signoff starts runs in the order
+of the rows, so the 30 mismatch samples of ``comparator_offset``, the model's ten samples and the 12-minute
+converter deck of ``agreement`` queued behind the eight converter runs: ``agreement`` started at 26.8 minutes
+and ended at 38.5, and the spec check took 2,302 s. The faults then took 849 s, because signoff reruns a fault's
+row with its cores divided among the three faults (two runs at a time here), and each of the model row's ten
+samples took about 2.7 minutes with its decks one after another.
+
+The next run keeps twelve of signoff's runs side by side on the eight cores (``signoff run -j 12``), so the
+queued runs start sooner and a fault's rerun gets four runs; the model bench runs two of its characterisation
+decks at a time, the agreement bench runs its converter deck beside its characterisation, and stage1's
+configuration runs beside the converter's. Every ngspice run stays on one thread, and the peak memory stays under
+about 17 GB of the machine's 23 GB. The run of commit fe3871b took 2,664 s with every figure the same: the spec
+check 2,245 s (``agreement`` still started at about 25 minutes, because the rows' order sets the order of the
+runs) and the faults 407 s. That is 36 s under the 45-minute ceiling, which leaves no room for another long
+bench, and well over the 30 minutes that CI aims at. What remains is CPU: about 300 CPU-minutes in all, of which the eight converter
+transients take 140. A clock generator whose stages switch together (Converter transient time) is still the
+change with the largest gain.

@@ -24,8 +24,8 @@ feedback, every comparator a top-plate sampled StrongARM latch, and every switch
 Stage 1 is drawn in Magic, and every bench that holds it simulates its extracted netlist (capacitance only);
 every other block is a schematic. The corner columns come from `.ci/run` on a clean clone of commit 26463d1:
 `signoff run signoff/itaro_flip.toml` met every row of the specification (the SFDR stretch row is printed as
-missed), and `signoff run signoff/stage1.toml` ended SIGNOFF PASS. Later commits change the order in which
-benches start, how many characterisation decks run side by side, and documents. The column "tt, schematic" comes
+missed), and `signoff run signoff/stage1.toml` ended SIGNOFF PASS. Later commits change only how many runs go
+side by side (signoff's own runs, the characterisation decks, and the agreement bench's two parts) and documents. The column "tt, schematic" comes
 from `signoff sim signoff/itaro_flip.toml BENCH --corner tt --schematic`. Corners: tt 1.80 V 27 C; ss_hot 1.71 V
 105 C; ss_cold 1.71 V -40 C; ff_cold 1.89 V -40 C. `doc/datasheet.rst` has every row, the model's samples, the
 sweeps, power by block, noise and the error budget.
@@ -64,7 +64,10 @@ also has a middle-branch (D = 0) residue about 3 mV low, which steps the transfe
 +-Vref/4 (`doc/residue_transfer.png`, `doc/model_dnl_inl.png`). Both are written up in `doc/design_notes.rst`.
 
 In that CI run the converter transient took 14.3 to 15.7 minutes on one thread at tt, ss_hot and ss_cold and 24.1
-(15 MS/s) and 25.8 minutes (20 MS/s) at ff_cold, with eight runs side by side; the whole CI run took @@CITIME@@.
+(15 MS/s) and 25.8 minutes (20 MS/s) at ff_cold, with eight runs side by side; that CI run took 3,199 s. With
+twelve of signoff's runs side by side and the other changes above, the CI run of commit fe3871b took 2,664 s
+(44.4 minutes) with every figure the same, under the 45-minute ceiling and over the 30 minutes that CI aims at
+(`doc/design_notes.rst`, CI wall time with the model).
 
 ![Output spectrum at tt](doc/adc_spectrum.png)
 

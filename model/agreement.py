@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import numpy as np  # noqa: E402
 
 from adc_record import falling_edges, read_table  # noqa: E402
-from run_model import build, characterise, run  # noqa: E402
+from run_model import build, characterise, read_parameters, run  # noqa: E402
 from spectrum import RecordError, analyse, read_codes, sine_fit  # noqa: E402
 
 PERIOD = 1 / 15e6
@@ -59,14 +59,6 @@ def run_converter(folder):
     if status != 0:
         raise RecordError(f"the converter's record could not be read (see {folder / 'converter_figures.txt'})")
     return read_codes(folder / "record.txt")
-
-
-def read_parameters(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, value = line.split()
-        values[name] = float(value)
-    return values
 
 
 def sampling_delay_difference(folder, parameters, vdd):

@@ -24,6 +24,15 @@ def build(folder):
     return image
 
 
+def read_parameters(path):
+    """{name: value} of a parameter file."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    return values
+
+
 def characterise(folder, jobs=1):
     """Runs the characterisation at the run's corner and sample into folder; returns its parameter file.
 

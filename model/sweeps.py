@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
 
 from code_density import dnl_inl  # noqa: E402
-from run_model import build, run  # noqa: E402
+from run_model import build, read_parameters, run  # noqa: E402
 from spectrum import RecordError, analyse  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -80,14 +80,6 @@ def ideal_parameters(values):
         ideal[name] = {"gain": 2.0, "dac_gain": 1.0, "threshold_high_v": 0.2, "threshold_low_v": -0.2,
                        "vref_v": 0.8, "flash_threshold_high_v": 0.4, "flash_threshold_low_v": -0.4}.get(field, 0.0)
     return ideal
-
-
-def read_parameters(path):
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, value = line.split()
-        values[name] = float(value)
-    return values
 
 
 def error_budget(corner, folder):
